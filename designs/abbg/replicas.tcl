@@ -1,0 +1,117 @@
+# -----------------------------------------------------------------------------
+# replicas.tcl : builds the N and P replica arrays
+# -----------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root portil]
+package require portil
+
+set out [file normalize [expr {[info exists env(PORTIL_MAG)] ? $env(PORTIL_MAG) : [file join $root build mag]}]]
+file mkdir $out
+
+# =============================================================================
+# Array parameters, nm
+# =============================================================================
+
+set rows        4
+set per_row     16
+set clearance   300
+set strap       260
+set pin_reach   600
+set slot_of     {S 7 D 8 G 9}
+
+proc um {nm} { return [format %.3f [expr {$nm / 1000.0}]] }
+proc nm {um} { return [expr {round($um * 1000.0)}] }
+
+proc via {x y} {
+    portil::paint_nm via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+}
+
+proc pin {name layer x0 y0 x1 y1 index} {
+    portil::paint_nm $layer $x0 $y0 $x1 $y1
+    box values [portil::um $x0] [portil::um $y0] [portil::um $x1] [portil::um $y1]
+    label $name c $layer
+    port $name make $index
+}
+
+# =============================================================================
+# Replica array: rows of units in a body ring, pins D G S B
+# =============================================================================
+
+proc replica {name unit dummy ring_type} {
+    global rows per_row clearance strap pin_reach slot_of created
+
+    lassign [portil::leaf_size $unit] pitch_um height_um
+    set pitch  [nm $pitch_um]
+    set height [nm $height_um]
+    set row    [portil::row $unit $per_row]
+    set width  [expr {($per_row + 2) * $pitch}]
+    set top    [expr {$rows * $height}]
+
+    set box  [list -$clearance -$clearance [expr {$width + $clearance}] [expr {$top + $clearance}]]
+    set ring [portil::guard_ring [lmap value $box {um $value}] $ring_type]
+    set band $portil::ring_width
+    set ring_low  [expr {-$clearance - $band / 2}]
+    set ring_high [expr {$top + $clearance + $band / 2}]
+    set outside_low  [expr {-$clearance - $band - $pin_reach}]
+    set outside_high [expr {$top + $clearance + $band + $pin_reach}]
+
+    cellname create $name
+    load $name
+    for {set index 0} {$index < $rows} {incr index} {
+        portil::place $row 0 [um [expr {$index * $height}]]
+    }
+    portil::place $ring [um -$clearance] [um -$clearance]
+
+    # dummy straps to the ring
+    foreach slot [list 0 [expr {$per_row + 1}]] {
+        set x [expr {$slot * $pitch + $pitch / 2}]
+        portil::paint_nm metal2 [expr {$x - $strap / 2}] [expr {$ring_low - 160}] [expr {$x + $strap / 2}] [expr {$ring_high + 160}]
+        via $x $ring_low
+        via $x $ring_high
+        for {set index 0} {$index < $rows} {incr index} {
+            via $x [expr {$index * $height + [nm [portil::track $dummy B]]}]
+        }
+    }
+
+    # unit straps, S leaving below and D and G above
+    set index 1
+    foreach net {D G S} {
+        set x [expr {[dict get $slot_of $net] * $pitch + $pitch / 2}]
+        set first [expr {[nm [portil::track $unit $net]] - 160}]
+        set last  [expr {($rows - 1) * $height + [nm [portil::track $unit $net]] + 160}]
+        if {$net eq "S"} {
+            set first $outside_low
+        } else {
+            set last $outside_high
+        }
+        portil::paint_nm metal2 [expr {$x - $strap / 2}] $first [expr {$x + $strap / 2}] $last
+        for {set row_index 0} {$row_index < $rows} {incr row_index} {
+            via $x [expr {$row_index * $height + [nm [portil::track $unit $net]]}]
+        }
+        set end [expr {$net eq "S" ? $first : $last - $strap}]
+        pin $net metal2 [expr {$x - $strap / 2}] $end [expr {$x + $strap / 2}] [expr {$end + $strap}] $index
+        incr index
+    }
+
+    # body pin on the ring
+    set left [expr {-$clearance - $band}]
+    set middle [expr {$top / 2}]
+    pin B metal1 $left [expr {$middle - $band / 2}] [expr {-$clearance}] [expr {$middle + $band / 2}] $index
+
+    lappend created $row $ring $name
+}
+
+# =============================================================================
+# Build and save
+# =============================================================================
+
+set created {}
+replica portil_nrep portil_nunit portil_ndummy ptap
+replica portil_prep portil_punit portil_pdummy ntap
+
+foreach cell $created {
+    load $cell
+    save [file join $out $cell]
+}
+quit -noprompt

@@ -1,0 +1,31 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766390400
+<< ndiff >>
+rect 51 90 105 220
+rect 135 90 189 220
+<< nmos >>
+rect 105 90 135 220
+<< ndiffc >>
+rect 59 102 93 136
+rect 59 170 93 204
+rect 147 102 181 136
+rect 147 170 181 204
+<< poly >>
+rect 105 64 135 90
+rect 105 220 135 333
+rect 93 333 147 399
+<< polycont >>
+rect 103 349 137 383
+<< locali >>
+rect 59 86 93 333
+rect 147 86 181 333
+rect 59 333 181 399
+<< viali >>
+rect 103 349 137 383
+<< metal1 >>
+rect 28 336 212 396
+<< properties >>
+string FIXED_BBOX 0 0 240 440
+<< end >>
