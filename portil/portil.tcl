@@ -92,10 +92,6 @@ proc portil::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }
 
-proc portil::internal {nm} {
-    return [expr {round($nm / 1000.0 / [cif scale out])}]
-}
-
 proc portil::paint_nm {type x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $type
@@ -112,11 +108,9 @@ proc portil::leaf_box {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
+    set numerator 1
+    set denominator 1
     regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator
-    if {![info exists numerator]} {
-        set numerator 1
-        set denominator 1
-    }
     if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x0 y0 x1 y1]} {
         error "portil: leaf $path has no FIXED_BBOX"
     }
@@ -184,8 +178,7 @@ proc portil::row {cell count} {
         error "portil::row: leaves $cell and $dummy differ in size ($unit_box, $dummy_box)"
     }
     lassign $unit_box x0 y0 x1 y1
-    set pitch  [expr {$x1 - $x0}]
-    set height [expr {$y1 - $y0}]
+    set pitch [expr {$x1 - $x0}]
     addpath [file dirname $unit_path]
 
     set name ${cell}_row$count
@@ -198,7 +191,6 @@ proc portil::row {cell count} {
         set leaf [expr {$slot == 0 || $slot == $count + 1 ? $dummy : $cell}]
         place $leaf [format %.3f [expr {$slot * $pitch / 1000.0}]] 0
     }
-    property FIXED_BBOX [list 0 0 [internal [expr {($count + 2) * $pitch}]] [internal $height]]
     close_cell $previous
     return $name
 }

@@ -1,0 +1,61 @@
+# -----------------------------------------------------------------------------
+# Makefile : builds Portil layouts and netlists, runs tests
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG  := signoff/abbg.toml
+CELLS   := portil_nrep portil_prep
+LEAVES  := $(wildcard portil/leaf/*.mag)
+LIBRARY := portil/portil.tcl portil/pkgIndex.tcl $(LEAVES)
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all layouts netlists test unit signoff pending clean
+
+all: layouts netlists
+
+# =============================================================================
+# Layouts
+# =============================================================================
+
+layouts: build/mag/.built
+
+build/mag/.built: designs/abbg/replicas.tcl $(LIBRARY)
+	rm -rf build/mag
+	mkdir -p build
+	$(MAGIC) designs/abbg/replicas.tcl > build/replicas.log 2>&1 || { cat build/replicas.log; exit 1; }
+	@for cell in $(CELLS); do test -s build/mag/$$cell.mag || { echo "build: no layout of $$cell"; exit 1; }; done
+	touch $@
+
+# =============================================================================
+# Netlists and GDS, extracted by signoff from the layouts just built
+# =============================================================================
+
+netlists: build/mag/.built
+	signoff extract $(CONFIG) $(CELLS)
+
+# =============================================================================
+# Tests
+# =============================================================================
+
+test: all
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+	@echo "tests: $$(cat build/tests/summary)"
+
+unit:
+	rm -f build/tests/summary
+	$(MAGIC) tests/all.tcl
+	@test -s build/tests/summary || { echo "tests: no summary written"; exit 1; }
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
