@@ -42,6 +42,8 @@ while index < 3
   let n_max = vecmax(current_n)
   let n_at_low = current_n[0]
   let n_at_high = current_n[length(current_n) - 1]
+  * keep n results across plots
+  set keep_n = ( $&n_min $&n_max $&n_at_low $&n_at_high )
   * drain current out of p drain
   dc vbp -0.1 1.95 0.005
   let current_p = -i(vdp)
@@ -49,6 +51,10 @@ while index < 3
   let p_max = vecmax(current_p)
   let p_at_low = current_p[length(current_p) - 1]
   let p_at_high = current_p[0]
+  let n_min = $keep_n[1]
+  let n_max = $keep_n[2]
+  let n_at_low = $keep_n[3]
+  let n_at_high = $keep_n[4]
   let low = n_min
   if p_min > n_min
     let low = p_min
@@ -63,19 +69,28 @@ while index < 3
   echo "RESULT n_min $&n_min n_max $&n_max n_at_reverse $&n_at_low n_at_forward $&n_at_high"
   echo "RESULT p_min $&p_min p_max $&p_max p_at_reverse $&p_at_low p_at_forward $&p_at_high"
   echo "RESULT window_low $&low window_high $&high"
+  let room_100_low = 100p / low
+  let room_100_high = high / 100p
+  let room_60_low = 60p / low
+  let room_60_high = high / 60p
   echo "RESULT fits_100p $&fits_100 fits_60p $&fits_60"
-  if low > common_low
-    let common_low = low
+  echo "RESULT room_100p below $&room_100_low above $&room_100_high"
+  echo "RESULT room_60p below $&room_60_low above $&room_60_high"
+  set keep_window = ( $&low $&high )
+  setplot const
+  if $keep_window[1] > common_low
+    let common_low = $keep_window[1]
   end
-  if high < common_high
-    let common_high = high
+  if $keep_window[2] < common_high
+    let common_high = $keep_window[2]
   end
   let index = index + 1
 end
 let iref_low = common_low * margin
 let iref_high = common_high / margin
 let iref_center = sqrt(common_low * common_high)
+let center_room = sqrt(common_high / common_low)
 echo "RESULT common_low $&common_low common_high $&common_high"
-echo "RESULT iref_range_low $&iref_low iref_range_high $&iref_high iref_center $&iref_center"
+echo "RESULT iref_range_low $&iref_low iref_range_high $&iref_high iref_center $&iref_center center_room $&center_room"
 .endc
 .end

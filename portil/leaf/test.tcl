@@ -1,8 +1,0 @@
-load portil_nunit
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC count: [drc count total]"
-puts [drc listall why]
-quit -noprompt
