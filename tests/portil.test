@@ -75,6 +75,19 @@ proc drc_errors {cell} {
     return $found
 }
 
+# Paint types of CELL in a 10 nm square at X Y (um), sorted
+proc types_at {cell x y} {
+    set previous [cellname list self]
+    load $cell
+    box values ${x}um ${y}um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+    select clear
+    select area
+    set found [lsort [lindex [what -list] 0]]
+    select clear
+    portil::close_cell $previous
+    return $found
+}
+
 # Copies the leaf folder without FILE and points the package at the copy.
 proc leaf_copy_without {file} {
     set folder [file join $::scratch leaf_without_[file rootname $file]]
@@ -212,6 +225,24 @@ test ring-minimum-ntap {an n+ ring around the smallest box passes Magic's full r
 test ring-wide-ntap {an n+ ring around an unequal box passes Magic's full rules} -body {
     drc_errors [portil::guard_ring {-1 -0.5 4.2 1.35} ntap]
 } -result {}
+
+foreach {type tap cut well} {ptap psubdiff psubdiffcont {} ntap nsubdiff nsubdiffcont nwell} {
+    test ring-closed-$type "the $type ring is contacted on every side and closed at the corners" -body {
+        set ring [portil::guard_ring {0 0 3 1.5} $type]
+        set found {}
+        foreach {x y} {
+            -0.205 0.75   3.205 0.75   1.5 -0.205   1.5 1.705
+            -0.205 -0.205 3.205 -0.205 -0.205 1.705 3.205 1.705
+        } {
+            lappend found [types_at $ring $x $y]
+        }
+        foreach {x y} {-0.205 0.02 3.205 0.02 -0.205 1.47 3.205 1.47} {
+            lappend found [types_at $ring $x $y]
+        }
+        lappend found [types_at $ring 1.5 0.75]
+        lsort -unique $found
+    } -result [lsort [list $well [lsort [concat $cut viali $well]] [lsort [concat $tap locali metal1 $well]]]]
+}
 
 # =============================================================================
 # Leaf cells
