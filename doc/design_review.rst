@@ -86,3 +86,33 @@ The findings of the first review are listed below, most serious first. The last 
      - minor
      - Bulk capacitors to VSS dominate the coupling, and the bulks are held at zero bias until IREF flows.
      - startup bench printing the largest VBULKN and the smallest VBULKP minus VBULKN. Comes with the loop design.
+
+3 Second Review
+===============
+
+A second review of the plan worked three cases from the plan and the specification without simulating. Each was run here with the shortest simulation that could show it, or taken as a rule for the part that is not built yet. The cases are listed below with their outcome. Cases 2 and 3 were run with the decks of the review study (study/review, "Review of IREF choice and P loop compensation", sections 3 and 4), at tt 27 °C with gmin of 1e-15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome and fix
+     - Covered by
+   * - 1
+     - The settle figure compares each bulk with its own value at the end of the run. If the loops never start before the run ends, the bulks rest at VDD and VSS and the figure is a few microseconds. A bulk that creeps with a 600 us time constant also passes, because the band is taken from where it ends.
+     - critical
+     - Holds for the plan as written. No startup bench exists yet, so nothing was simulated. Rule for the startup bench: each bulk's final value is taken from the closed-loop DC operating point at the same corner and supply, and the bench fails when either bulk ends the transient more than 1% of its step away from it.
+     - pending row ``portil:review:settle_final_value``, with a test of the settle measurement on a loop that never starts and on a slow creep. Comes with the startup bench in the loop design.
+   * - 2
+     - At tt 27 °C 0.72 V the window ends at 85 pA, so 100 pA is out of reach, and each tt room row spans all three supplies.
+     - major
+     - Holds. The common window at 0.72 V is 0.43 to 85.3 pA. At 27 °C any IREF from 7.7 to 68 pA holds at 0.72, 0.8 and 0.88 V with the 1.25 margin. Rule for the window study: IREF is chosen for each temperature by whole rows met, not by points counted.
+     - pending row ``portil:review:iref_per_temperature``. The choice is made by the window study on the extracted island, and the DAC, mirrors and loops are sized for its range.
+   * - 3
+     - An amplifier of 5 nS into 3 pF is too slow for 100 us, and raising its gm meets the drain pole before 60 degrees of phase margin and the settling time can both be met.
+     - major
+     - Does not hold at tt 27 °C 0.8 V with k = 64. The extracted P array gives gmb/gds of 3.88, a drain pole of 25.5 kHz and a crossover of 0.94 kHz at 5 nS. A gm of 66 nS crosses at 11.4 kHz (five time constants in 70 us) with 62.7 degrees, and a 2.08 MOhm zero resistor raises that to 84.6 degrees. The spread of gmb/gds across the window was not simulated, so the case stays open.
+     - pending row ``portil:review:loop_compensation``. The loop bench must show the phase margin at the highest gmb/gds and the settling at the lowest, before layout.

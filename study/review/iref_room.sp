@@ -8,17 +8,17 @@
 
 * supplies
 vdd vdd 0 0.8
-vmid mid 0 0.4
+vmiddle middle 0 0.4
 
-* n unit, drain and gate at mid
-vdn dn mid 0
-vbn bn 0 0
-xn dn mid 0 bn sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+* n unit, drain and gate at middle
+vdrain_n drain_n middle 0
+vbody_n body_n 0 0
+xunit_n drain_n middle 0 body_n sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
 
 * p unit, body offset above vdd
-vdp mid dp 0
-vbp bp vdd 0
-xp dp mid vdd bp sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+vdrain_p middle drain_p 0
+vbody_p body_p vdd 0
+xunit_p drain_p middle vdd body_p sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
 
 .control
 set num_threads=1
@@ -34,10 +34,10 @@ while index < 3
   let supply = supplies[index]
   let half = supply / 2
   alter vdd dc = supply
-  alter vmid dc = half
+  alter vmiddle dc = half
   * drain current into n drain
-  dc vbn -1.95 0.3 0.005
-  let current_n = -i(vdn)
+  dc vbody_n -1.95 0.3 0.005
+  let current_n = -i(vdrain_n)
   let n_min = vecmin(current_n)
   let n_max = vecmax(current_n)
   let n_at_low = current_n[0]
@@ -45,8 +45,8 @@ while index < 3
   * keep n results across plots
   set keep_n = ( $&n_min $&n_max $&n_at_low $&n_at_high )
   * drain current out of p drain
-  dc vbp -0.1 1.95 0.005
-  let current_p = -i(vdp)
+  dc vbody_p -0.1 1.95 0.005
+  let current_p = -i(vdrain_p)
   let p_min = vecmin(current_p)
   let p_max = vecmax(current_p)
   let p_at_low = current_p[length(current_p) - 1]

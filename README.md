@@ -39,7 +39,7 @@ The repository is laid out as follows.
 | `portil/`       | the Tcl package, with `leaf/` for the hand-drawn cells |
 | `designs/abbg/` | build scripts and schematics of the generator's cells |
 | `signoff/`      | `abbg.toml`, the locked limits and the pending list |
-| `tests/`        | tcltest suite, `cases/` for inputs written here, `fixtures/` for files from elsewhere |
+| `tests/`        | tcltest suite and `misses`, the list of failing cases kept in it |
 | `study/`        | studies with their decks and short reports |
 | `doc/`          | library description and the design review table |
 
