@@ -39,6 +39,8 @@ The N unit sets the lower end and the P unit sets the upper end at all three sup
 | 0.80 | 61.6 | 2.65 | yes | 37.0 | 4.42 | yes |
 | 0.88 | 16.3 | 7.81 | yes | 9.76 | 13.0 | yes |
 
+These ends agree to three digits with the window sweep of the plan (Portil Architecture, section 3), which was a separate run of the same devices (0.425 pA and 85.3 pA at 0.72 V, 1.62 pA and 265 pA at 0.8 V, 6.14 pA and 781 pA at 0.88 V).
+
 Across the three supplies the common window is 6.14 pA (N at 0.88 V) to 85.3 pA (P at 0.72 V). The single IREF range at 27 C that holds at all three supplies with the 1.25 margin is given below.
 
 | Quantity | Value |
@@ -109,7 +111,7 @@ The review's figures and the simulated ones are compared below.
 | Phase margin at 11 kHz, no zero | not stated | 62.7 deg |
 | Ratio 7 times lower | 2.1 kHz, 370 us | not simulated |
 
-The crossover at 5 nS is lower than 265 Hz x 3.88 = 1.03 kHz because the replica bulk load of 0.29 pF adds to CB. The spread of 7 in gmb/gds is the one stated in ABBG Design Review, section 2, DR3, and was not simulated here.
+As a hand check, a single-pole loop crosses at (gmb/gds) GM / (2 pi (CB + Cbulk)) = 3.88 x 5 nS / (2 pi x 3.29 pF) = 0.939 kHz, against 0.940 kHz simulated. Without the replica bulk load of 0.29 pF it would be 265 Hz x 3.88 = 1.03 kHz. The spread of 7 in gmb/gds is the one stated in ABBG Design Review, section 2, DR3, and was not simulated here.
 
 ### 4.5 Verdict
 
