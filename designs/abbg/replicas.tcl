@@ -18,6 +18,10 @@ set per_row     16
 set clearance   300
 set strap       260
 set pin_reach   600
+
+# Straps end 30 nm past the centre of their last via plus its half width,
+# because metal 2 must enclose a via by 85 nm on two adjacent sides.
+set strap_end   160
 set slot_of     {S 7 D 8 G 9}
 
 proc um {nm} { return [format %.3f [expr {$nm / 1000.0}]] }
@@ -39,7 +43,7 @@ proc pin {name layer x0 y0 x1 y1 index} {
 # =============================================================================
 
 proc replica {name unit dummy ring_type} {
-    global rows per_row clearance strap pin_reach slot_of created
+    global rows per_row clearance strap strap_end pin_reach slot_of created
 
     lassign [portil::leaf_size $unit] pitch_um height_um
     set pitch  [nm $pitch_um]
@@ -66,7 +70,7 @@ proc replica {name unit dummy ring_type} {
     # dummy straps to the ring
     foreach slot [list 0 [expr {$per_row + 1}]] {
         set x [expr {$slot * $pitch + $pitch / 2}]
-        portil::paint_nm metal2 [expr {$x - $strap / 2}] [expr {$ring_low - 160}] [expr {$x + $strap / 2}] [expr {$ring_high + 160}]
+        portil::paint_nm metal2 [expr {$x - $strap / 2}] [expr {$ring_low - $strap_end}] [expr {$x + $strap / 2}] [expr {$ring_high + $strap_end}]
         via $x $ring_low
         via $x $ring_high
         for {set index 0} {$index < $rows} {incr index} {
@@ -78,8 +82,8 @@ proc replica {name unit dummy ring_type} {
     set index 1
     foreach net {D G S} {
         set x [expr {[dict get $slot_of $net] * $pitch + $pitch / 2}]
-        set first [expr {[nm [portil::track $unit $net]] - 160}]
-        set last  [expr {($rows - 1) * $height + [nm [portil::track $unit $net]] + 160}]
+        set first [expr {[nm [portil::track $unit $net]] - $strap_end}]
+        set last  [expr {($rows - 1) * $height + [nm [portil::track $unit $net]] + $strap_end}]
         if {$net eq "S"} {
             set first $outside_low
         } else {
