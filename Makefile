@@ -2,14 +2,14 @@
 # Makefile : builds Portil layouts and netlists, runs tests
 # -----------------------------------------------------------------------------
 
+export PDK_ROOT ?= /opt/pdk
+
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG  := signoff/abbg.toml
 CELLS   := portil_nrep portil_prep
 LEAVES  := $(wildcard portil/leaf/*.mag)
 LIBRARY := portil/portil.tcl portil/pkgIndex.tcl $(LEAVES)
-
-export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all layouts netlists test unit signoff pending clean
 

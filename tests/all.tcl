@@ -32,8 +32,13 @@ proc tcltest::test {name args} {
     }
 }
 
+# Magic goes on with status 0 after an error in a script, so a test file
+# that cannot be read or run stops the suite here with status 1.
 foreach file [lsort [glob -directory $here *.test]] {
-    source $file
+    if {[catch {source $file} message]} {
+        puts "tests: $file did not run: $message"
+        exit 1
+    }
 }
 
 set passed $tcltest::numTests(Passed)

@@ -110,12 +110,19 @@ proc replica {name unit dummy ring_type} {
 # Build and save
 # =============================================================================
 
-set created {}
-replica portil_nrep portil_nunit portil_ndummy ptap
-replica portil_prep portil_punit portil_pdummy ntap
+# Magic goes on with status 0 after an error in a script, so the build
+# catches its own errors and exits 1.
+if {[catch {
+    set created {}
+    replica portil_nrep portil_nunit portil_ndummy ptap
+    replica portil_prep portil_punit portil_pdummy ntap
 
-foreach cell $created {
-    load $cell
-    save [file join $out $cell]
+    foreach cell $created {
+        load $cell
+        save [file join $out $cell]
+    }
+} message]} {
+    puts stderr "replicas.tcl: $message"
+    exit 1
 }
 quit -noprompt
