@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG  := signoff/abbg.toml
-CELLS   := portil_nrep portil_prep
+CELLS   := portil_nrep portil_prep portil_island
 LEAVES  := $(wildcard portil/leaf/*.mag)
 LIBRARY := portil/portil.tcl portil/pkgIndex.tcl $(LEAVES)
 
@@ -21,10 +21,11 @@ all: layouts netlists
 
 layouts: build/mag/.built
 
-build/mag/.built: designs/abbg/replicas.tcl $(LIBRARY)
+build/mag/.built: designs/abbg/replicas.tcl designs/abbg/island.tcl $(LIBRARY)
 	rm -rf build/mag
 	mkdir -p build
 	$(MAGIC) designs/abbg/replicas.tcl > build/replicas.log 2>&1 || { cat build/replicas.log; exit 1; }
+	$(MAGIC) designs/abbg/island.tcl > build/island.log 2>&1 || { cat build/island.log; exit 1; }
 	@for cell in $(CELLS); do test -s build/mag/$$cell.mag || { echo "build: no layout of $$cell"; exit 1; }; done
 	touch $@
 

@@ -5,7 +5,7 @@
 namespace eval portil {
     package provide portil 0.1
 
-    namespace export row guard_ring place track leaf_size
+    namespace export row guard_ring dnw_island island_inside place track leaf_size
 
     variable leaf_dir [file join [file dirname [file normalize [info script]]] leaf]
 
@@ -30,6 +30,13 @@ namespace eval portil {
     variable ring_cut_gap   200
     variable ring_well      180
     variable ring_box_min   350
+
+    # deep n-well island, nm from the deep n-well edge
+    variable island_dnw_min      3000
+    variable island_well_outside 500
+    variable island_hole_inset   1300
+    variable island_ntap_inset   605
+    variable island_ptap_inset   1980
 }
 
 # =============================================================================
@@ -95,6 +102,19 @@ proc portil::um {nm} {
 proc portil::paint_nm {type x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $type
+}
+
+# Metal 1 to metal 2 via centred on X Y (nm)
+proc portil::via {x y} {
+    paint_nm via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+}
+
+# Port NAME on a patch of LAYER (nm), numbered INDEX
+proc portil::pin {name layer x0 y0 x1 y1 index} {
+    paint_nm $layer $x0 $y0 $x1 $y1
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port $name make $index
 }
 
 # Place CELL with its origin at X Y (um) in the edit cell.
@@ -199,12 +219,38 @@ proc portil::row {cell count} {
 # Guard ring around a box
 # =============================================================================
 
+# Tap, local interconnect, metal 1 and contacts of a ring whose inner edge
+# lies on the box X0 Y0 X1 Y1 (nm), painted into the edit cell.
+proc portil::paint_ring {x0 y0 x1 y1 tap cut} {
+    variable ring_width
+    variable ring_cut_inset
+    variable ring_cut_gap
+    set r $ring_width
+    set c $ring_cut_inset
+    set g $ring_cut_gap
+
+    foreach layer [list $tap locali metal1] {
+        paint_nm $layer [expr {$x0 - $r}] [expr {$y0 - $r}] [expr {$x1 + $r}] $y0
+        paint_nm $layer [expr {$x0 - $r}] $y1 [expr {$x1 + $r}] [expr {$y1 + $r}]
+        paint_nm $layer [expr {$x0 - $r}] $y0 $x0 $y1
+        paint_nm $layer $x1 $y0 [expr {$x1 + $r}] $y1
+    }
+
+    # contacts; the side strips stop short of the corner cuts
+    set outer [expr {$c - $r}]
+    set inner [expr {-$c}]
+    foreach layer [list $cut viali] {
+        paint_nm $layer [expr {$x0 + $outer}] [expr {$y0 + $outer}] [expr {$x1 - $outer}] [expr {$y0 + $inner}]
+        paint_nm $layer [expr {$x0 + $outer}] [expr {$y1 + $c}] [expr {$x1 - $outer}] [expr {$y1 - $outer}]
+        paint_nm $layer [expr {$x0 + $outer}] [expr {$y0 + $inner + $g}] [expr {$x0 + $inner}] [expr {$y1 - $inner - $g}]
+        paint_nm $layer [expr {$x1 + $c}] [expr {$y0 + $inner + $g}] [expr {$x1 - $outer}] [expr {$y1 - $inner - $g}]
+    }
+}
+
 # The ring cell has its origin at the lower-left corner of BOX, so it is
 # placed at that corner. Its inner edge lies on BOX.
 proc portil::guard_ring {box type} {
     variable ring_width
-    variable ring_cut_inset
-    variable ring_cut_gap
     variable ring_well
     variable ring_box_min
 
@@ -226,33 +272,71 @@ proc portil::guard_ring {box type} {
     }
 
     set previous [open_cell $name]
-    set r $ring_width
-    set c $ring_cut_inset
-    set g $ring_cut_gap
 
     # well under an n+ ring
     if {$type eq "ntap"} {
-        set w [expr {$r + $ring_well}]
+        set w [expr {$ring_width + $ring_well}]
         paint_nm nwell -$w -$w [expr {$width + $w}] [expr {$height + $w}]
     }
 
-    # tap, local interconnect and metal 1
-    foreach layer [list $tap locali metal1] {
-        paint_nm $layer -$r -$r [expr {$width + $r}] 0
-        paint_nm $layer -$r $height [expr {$width + $r}] [expr {$height + $r}]
-        paint_nm $layer -$r 0 0 $height
-        paint_nm $layer $width 0 [expr {$width + $r}] $height
-    }
-
-    # contacts; the side strips stop short of the corner cuts
-    set outer [expr {$c - $r}]
-    set inner [expr {-$c}]
-    foreach layer [list $cut viali] {
-        paint_nm $layer $outer $outer [expr {$width - $outer}] $inner
-        paint_nm $layer $outer [expr {$height + $c}] [expr {$width - $outer}] [expr {$height - $outer}]
-        paint_nm $layer $outer [expr {$inner + $g}] $inner [expr {$height - $inner - $g}]
-        paint_nm $layer [expr {$width + $c}] [expr {$inner + $g}] [expr {$width - $outer}] [expr {$height - $inner - $g}]
-    }
+    paint_ring 0 0 $width $height $tap $cut
     close_cell $previous
     return $name
+}
+
+# =============================================================================
+# Deep n-well island
+# =============================================================================
+
+# BOX is the deep n-well. The n-well ring reaches past its edge and leaves a
+# hole well inside it, which is the isolated p-well with its p+ ring. The
+# cell's origin is BOX's lower-left corner.
+proc portil::dnw_island {box} {
+    variable ring_box_min
+    variable island_dnw_min
+    variable island_well_outside
+    variable island_hole_inset
+    variable island_ntap_inset
+    variable island_ptap_inset
+
+    lassign [box_value dnw_island BOX $box] x0 y0 x1 y1
+    set width  [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    set least  [expr {max($island_dnw_min, 2 * $island_ptap_inset + $ring_box_min)}]
+    if {$width < $least || $height < $least} {
+        fail dnw_island BOX "is [expr {$width / 1000.0}] by [expr {$height / 1000.0}] um, under the [expr {$least / 1000.0}] um that the deep n-well and its two rings need"
+    }
+
+    set name portil_dnw_${width}x${height}
+    if {[exists $name]} {
+        return $name
+    }
+
+    set previous [open_cell $name]
+    paint_nm dnwell 0 0 $width $height
+
+    # n-well ring over the deep n-well edge
+    set out  $island_well_outside
+    set hole $island_hole_inset
+    paint_nm nwell -$out -$out [expr {$width + $out}] $hole
+    paint_nm nwell -$out [expr {$height - $hole}] [expr {$width + $out}] [expr {$height + $out}]
+    paint_nm nwell -$out $hole $hole [expr {$height - $hole}]
+    paint_nm nwell [expr {$width - $hole}] $hole [expr {$width + $out}] [expr {$height - $hole}]
+
+    set n $island_ntap_inset
+    paint_ring $n $n [expr {$width - $n}] [expr {$height - $n}] nsubdiff nsubdiffcont
+
+    set p $island_ptap_inset
+    paint_ring $p $p [expr {$width - $p}] [expr {$height - $p}] psubdiff psubdiffcont
+    close_cell $previous
+    return $name
+}
+
+# The part of island BOX inside its p+ ring, in the island cell's um
+proc portil::island_inside {box} {
+    variable island_ptap_inset
+    lassign [box_value island_inside BOX $box] x0 y0 x1 y1
+    set p $island_ptap_inset
+    return [list [expr {$p / 1000.0}] [expr {$p / 1000.0}] \
+        [expr {($x1 - $x0 - $p) / 1000.0}] [expr {($y1 - $y0 - $p) / 1000.0}]]
 }

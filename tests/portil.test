@@ -277,3 +277,78 @@ test track-unknown-net {a rail the leaf lacks is refused} -body {
 test track-unknown-cell {a leaf without rails is refused} -body {
     attempt { portil::track portil_qunit S }
 } -result {1 {portil::track: CELL names no known leaf: "portil_qunit"} {}}
+
+# =============================================================================
+# portil::dnw_island
+# =============================================================================
+
+test island-box-missing {a missing box is refused} -body {
+    attempt { portil::dnw_island }
+} -result {1 {wrong # args: should be "portil::dnw_island box"} {}}
+
+test island-box-inverted {an inverted box is refused} -body {
+    attempt { portil::dnw_island {6 0 0 6} }
+} -result {1 {portil::dnw_island: BOX is inverted: 6 0 0 6} {}}
+
+test island-box-garbled {a box that is not numbers is refused} -body {
+    attempt { portil::dnw_island {0 0 six 6} }
+} -result {1 {portil::dnw_island: BOX holds "six", which is not a number} {}}
+
+test island-box-under-dnw {a box one grid step under the deep n-well minimum width is refused} -body {
+    attempt { portil::dnw_island {0 0 2.995 6} }
+} -result {1 {portil::dnw_island: BOX is 2.995 by 6.0 um, under the 4.31 um that the deep n-well and its two rings need} {}}
+
+test island-box-under-rings {a box one grid step under the width the rings need is refused} -body {
+    attempt { portil::dnw_island {0 0 6 4.305} }
+} -result {1 {portil::dnw_island: BOX is 6.0 by 4.305 um, under the 4.31 um that the deep n-well and its two rings need} {}}
+
+test island-minimum {the smallest island passes Magic's full rules} -body {
+    set island [portil::dnw_island {0 0 4.31 4.31}]
+    list $island [drc_errors $island]
+} -result {portil_dnw_4310x4310 {}}
+
+test island-wells {n-well reaches 0.5 um past the deep n-well and leaves a hole 1.3 um inside it} -body {
+    set island [portil::dnw_island {0 0 8 6}]
+    set found {}
+    foreach {x y} {-0.515 3 -0.495 3 1.285 3 1.305 3 4 -0.495 4 4.685 4 4.705 4 6.485 4 6.505} {
+        lappend found [lsearch -all -inline -regexp [types_at $island $x $y] {well}]
+    }
+    set found
+} -result {{} nwell {dnwell nwell} dnwell nwell dnwell {dnwell nwell} nwell {}}
+
+test island-rings {both rings are contacted on every side} -body {
+    set island [portil::dnw_island {0 0 8 6}]
+    set found {}
+    foreach {x y} {0.4 3 7.6 3 4 0.4 4 5.6} {
+        lappend found [lsearch -inline [types_at $island $x $y] *cont]
+    }
+    foreach {x y} {1.775 3 6.225 3 4 1.775 4 4.225} {
+        lappend found [lsearch -inline [types_at $island $x $y] *cont]
+    }
+    set found
+} -result {nsubdiffcont nsubdiffcont nsubdiffcont nsubdiffcont psubdiffcont psubdiffcont psubdiffcont psubdiffcont}
+
+test island-inside {the inside box lies within the p+ ring} -body {
+    portil::island_inside {0 0 8 6}
+} -result {1.98 1.98 6.02 4.02}
+
+test island-bodies {an N unit inside takes the p+ ring as body, apart from the n-well ring and the substrate} -body {
+    set island [portil::dnw_island {0 0 8 8}]
+    set row [portil::row portil_nunit 1]
+    cellname create island_probe
+    set previous [cellname list self]
+    load island_probe
+    portil::place $island 0 0
+    portil::place $row 2.2 2.5
+    box values 1.8um 4um 1.9um 4.1um
+    label PWELL c metal1
+    box values 0.45um 4um 0.5um 4.1um
+    label NWELL c metal1
+    flatten island_probe_flat
+    portil::close_cell $previous
+    set bodies {}
+    foreach line [devices island_probe_flat] {
+        lappend bodies [lindex $line 4]
+    }
+    lsort -unique $bodies
+} -result {PWELL}

@@ -27,17 +27,6 @@ set slot_of     {S 7 D 8 G 9}
 proc um {nm} { return [format %.3f [expr {$nm / 1000.0}]] }
 proc nm {um} { return [expr {round($um * 1000.0)}] }
 
-proc via {x y} {
-    portil::paint_nm via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
-}
-
-proc pin {name layer x0 y0 x1 y1 index} {
-    portil::paint_nm $layer $x0 $y0 $x1 $y1
-    box values [portil::um $x0] [portil::um $y0] [portil::um $x1] [portil::um $y1]
-    label $name c $layer
-    port $name make $index
-}
-
 # =============================================================================
 # Replica array: rows of units in a body ring, pins D G S B
 # =============================================================================
@@ -71,10 +60,10 @@ proc replica {name unit dummy ring_type} {
     foreach slot [list 0 [expr {$per_row + 1}]] {
         set x [expr {$slot * $pitch + $pitch / 2}]
         portil::paint_nm metal2 [expr {$x - $strap / 2}] [expr {$ring_low - $strap_end}] [expr {$x + $strap / 2}] [expr {$ring_high + $strap_end}]
-        via $x $ring_low
-        via $x $ring_high
+        portil::via $x $ring_low
+        portil::via $x $ring_high
         for {set index 0} {$index < $rows} {incr index} {
-            via $x [expr {$index * $height + [nm [portil::track $dummy B]]}]
+            portil::via $x [expr {$index * $height + [nm [portil::track $dummy B]]}]
         }
     }
 
@@ -91,17 +80,17 @@ proc replica {name unit dummy ring_type} {
         }
         portil::paint_nm metal2 [expr {$x - $strap / 2}] $first [expr {$x + $strap / 2}] $last
         for {set row_index 0} {$row_index < $rows} {incr row_index} {
-            via $x [expr {$row_index * $height + [nm [portil::track $unit $net]]}]
+            portil::via $x [expr {$row_index * $height + [nm [portil::track $unit $net]]}]
         }
         set end [expr {$net eq "S" ? $first : $last - $strap}]
-        pin $net metal2 [expr {$x - $strap / 2}] $end [expr {$x + $strap / 2}] [expr {$end + $strap}] $index
+        portil::pin $net metal2 [expr {$x - $strap / 2}] $end [expr {$x + $strap / 2}] [expr {$end + $strap}] $index
         incr index
     }
 
     # body pin on the ring
     set left [expr {-$clearance - $band}]
     set middle [expr {$top / 2}]
-    pin B metal1 $left [expr {$middle - $band / 2}] [expr {-$clearance}] [expr {$middle + $band / 2}] $index
+    portil::pin B metal1 $left [expr {$middle - $band / 2}] [expr {-$clearance}] [expr {$middle + $band / 2}] $index
 
     lappend created $row $ring $name
 }
