@@ -50,12 +50,12 @@ The findings of the first review are listed below, most serious first. The last 
      - The first body range lay outside the range where the models are valid, and the window counted on it (17 points for 100 pA instead of 11).
      - major
      - Body range held to VBS +0.3 to -1.95 V (nfet_01v8) and -0.1 to +1.95 V (pfet_01v8_hvt) by clamps, window restated.
-     - window study on the extracted island. Comes with the island.
+     - window study on the extracted island ("IREF Window of the Extracted Island", sections 3 and 4). Every row has a range, and each end lies within 1% of the plan's, except the lower end of ss 27 °C (1.16 pA against the plan's rounded 1.2 pA).
    * - DR7
      - At 0.35 V of PMOS forward bias (ss 27 °C 0.72 V) the source junction passes 40 pA beside 100 pA of channel current, which the loop does not see.
      - major
      - Forward bias limited to 0.1 V by the valid range, window computed from drain current.
-     - op bench at ss 27 0.72 printing I(VPWR1) and the source-junction share. Comes with the island and the loop design.
+     - window study, section 6: at ss 27 °C 0.88 V, with VBULKP 84 mV below VDD, the inv_1 supply current is within 0.1% of its channel current. The op bench at ss 27 0.72 printing I(VPWR1) and the share comes with the loop design.
    * - DR8
      - The P feed passes one more mirror than the N feed and is 3.4% high at ss 110 °C 0.88 V, which alone moves the inv_1 output by 11.6 mV.
      - major
@@ -65,7 +65,7 @@ The findings of the first review are listed below, most serious first. The last 
      - At 110 °C the PMOS source junction carries 9 to 11% of the channel current, so the inv_1 supply current reads low against the drain current the loop regulates.
      - major
      - Servo the current that the row measures, or budget the term with a number.
-     - op bench at tt 110 and ss 110 printing replica and inv_1 drain and source currents. Comes with the island and the loop design.
+     - window study, section 6: on the extracted island the source share at tt and ss 110 °C is 4.0%, and with the replica's drain leakage the inv_1 supply current reads 7.7% below IREF at 100 pA (5.7% for inv_4). The op bench printing the replica and inv_1 currents comes with the loop design.
    * - DR10
      - VBULKN can end near 0 V, where a band of 1% of its final value vanishes and no response settles.
      - major
@@ -75,7 +75,7 @@ The findings of the first review are listed below, most serious first. The last 
      - The study's cold lower window edge was ngspice's default gmin of 1 pS across 2.8 V, not device leakage.
      - minor
      - gmin of 1e-15 in the study and in every bench.
-     - ``signoff/abbg.toml`` sets ``gmin=1e-15`` in its spice options, so every signoff simulation uses it. The window study rerun comes with the island.
+     - ``signoff/abbg.toml`` sets ``gmin=1e-15`` in its spice options, so every signoff simulation uses it. The window study on the extracted island runs with it too, and its section 3 gives the floor that remains (about 2.3 fA a unit at the reverse ends).
    * - DR12
      - The kit cells' own mismatch spreads the inv_1 current by 0.50 of its mean, against 0.033 in the stretch row. A DAC unit large enough for DNL slows the reference start-up to 187 to 269 us.
      - minor

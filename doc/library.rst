@@ -57,6 +57,14 @@ The public procedures are listed below. Boxes are ``{x0 y0 x1 y1}`` in um on the
      - cell ``CELL_rowCOUNT``: COUNT units at the tile pitch in one orientation, with the unit's dummy at each end
    * - ``portil::guard_ring BOX TYPE``
      - cell ``portil_ring_TYPE_WxH``: a closed ring 0.41 um wide, whose inner edge lies on BOX, of p+ tap (``ptap``) or of n+ tap in n-well (``ntap``), contacted by licon and mcon on every side and covered by metal 1; the cell's origin is BOX's lower-left corner
+   * - ``portil::dnw_island BOX``
+     - cell ``portil_dnw_WxH``: deep n-well over BOX, an n-well ring from 0.5 um outside BOX to 1.3 um inside it with a contacted n+ ring, and inside the ring's hole an isolated p-well with a contacted p+ ring whose inner edge lies 1.98 um inside BOX; the cell's origin is BOX's lower-left corner
+   * - ``portil::island_inside BOX``
+     - the part of the island over BOX that lies inside its p+ ring, in the island cell's um
+   * - ``portil::via X Y``
+     - a metal 1 to metal 2 via 0.26 um square centred on X Y (nm) in the edit cell
+   * - ``portil::pin NAME LAYER X0 Y0 X1 Y1 INDEX``
+     - a patch of LAYER (nm) in the edit cell, labelled as port NAME with number INDEX
    * - ``portil::place CELL X Y``
      - an instance of CELL with its origin at X Y in the edit cell
    * - ``portil::track CELL NET``
@@ -65,6 +73,8 @@ The public procedures are listed below. Boxes are ``{x0 y0 x1 y1}`` in um on the
      - pitch and height of a leaf tile, in um
 
 The n-well of an ``ntap`` ring covers the ring and everything inside it, and reaches 0.18 um past the ring. The contact rows of the left and right sides stop 0.2 um short of the top and bottom rows, so the cuts at a corner keep their spacing. This sets the smallest box to 0.35 um on each side, which still leaves one contact on every side.
+
+The deep n-well island keeps the n-well 0.1 um beyond the 0.4 um that it must reach past the deep n-well, and its hole 0.27 um beyond the 1.03 um that it must stay inside. The p+ ring sits 0.27 um clear of the hole's edge. The isolated p-well is the unpainted well plane over the deep n-well, which Magic extracts as the node of the p+ ring, so nothing inside needs a p-well layer. Any n-well drawn inside the hole joins the deep n-well, and so the n-well ring, as one node. The smallest BOX is 4.31 um on each side, set by the two rings and the 0.35 um interior of a guard ring, which is above the 3.0 um that the deep n-well needs.
 
 4 Errors
 ========
@@ -84,6 +94,8 @@ A bad argument stops the procedure with a Tcl error that names the argument, bef
      - it is not four numbers, a corner is off the 5 nm grid, it is empty or inverted, or a side is under 0.35 um
    * - TYPE
      - it is neither ``ptap`` nor ``ntap``
+   * - BOX of ``dnw_island``
+     - as for a guard ring, or a side is under 4.31 um
 
 5 Replica Arrays
 ================
@@ -123,3 +135,53 @@ The N array sits in a p+ ring (``portil_nrep``), which a deep n-well island can 
    * - ``portil_prep``
      - 299.73
      - 89.31
+
+6 Deep N-Well Island
+====================
+
+The cell ``portil_island``, built by ``designs/abbg/island.tcl``, holds the loads that the generator biases. A deep n-well island of 52.5 by 21.0 um carries the two replica arrays side by side and, below the N array, a row of the kit cells ``sky130_fd_sc_hd__tap_1``, ``inv_1``, ``tap_1``, ``tap_1``, ``inv_4`` and ``tap_1``, placed by reference. The rails of the row are cut between the two inverters, so each inverter has a supply of its own. Every body tap of the row is strapped in metal 1, the n+ taps to the P array's ring and the p+ taps to the island's p+ ring, and each inverter abuts a tap cell on both sides, so every kit device lies within the width of its own cell (2.3 um at most) of a tap. A p+ ring 1 um outside the deep n-well ties the substrate to VSS. The pins are listed below. All are on metal 2, at the top or the bottom edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Connection
+   * - VBULKP
+     - top
+     - n-well ring, deep n-well, P array ring and the n+ taps of the kit row
+   * - VBULKN
+     - top
+     - isolated p-well: the island's p+ ring, the N array ring and the p+ taps of the kit row
+   * - VDD
+     - bottom
+     - P array sources
+   * - VSS
+     - bottom
+     - N array sources, the kit row's ground rail and the substrate ring
+   * - VREF
+     - top
+     - gates of both arrays, joined in metal 1 above the substrate ring
+   * - DP, DN
+     - top
+     - drains of the P and the N array
+   * - A1, Y1, VPWR1
+     - bottom
+     - input, output and supply of ``inv_1``
+   * - A4, Y4, VPWR4
+     - bottom
+     - input, output and supply of ``inv_4``
+
+The schematic ``designs/abbg/portil_island.spice`` instantiates the two arrays and the kit's own subcircuits of the two inverters. The tap cells hold no device and are left out of it. The figures below are from ``signoff run signoff/abbg.toml`` on 2026-12-22, where the cell passed drc, lvs (154 devices and 13 ports) and pex.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um\ :sup:`2`)
+     - Wiring capacitance (fF)
+   * - ``portil_island``
+     - 1567.07
+     - 366.87
+
+The extracted netlist holds the well capacitances (149 fF from VBULKP to VSS and 91 fF from VBULKN to VBULKP) but no well diodes, because Magic does not extract the junctions of the deep n-well and the isolated p-well. Their leakage loads the bulk drivers and does not reach the replica drains.

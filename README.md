@@ -1,8 +1,8 @@
 # Portil
 
-Portil is a Tcl library for Magic 8.3 that tiles hand-drawn SKY130A leaf cells into matched analog structures: rows of unit devices with end dummies, guard rings and, in later releases, ABBA pairs, mirror arrays and a deep n-well island for a p-well that the circuit biases. Its first release proves the library on an analog body-bias generator (ABBG) after "A Biasing Approach to Design Ultra-Low-Power Standard-Cell-Based Analog Building Blocks for Nanometer SoCs" (Sections II and IV), with a 5-bit IREF DAC beside it.
+Portil is a Tcl library for Magic 8.3 that tiles hand-drawn SKY130A leaf cells into matched analog structures: rows of unit devices with end dummies, guard rings, a deep n-well island for a p-well that the circuit biases and, in later releases, ABBA pairs and mirror arrays. Its first release proves the library on an analog body-bias generator (ABBG) after "A Biasing Approach to Design Ultra-Low-Power Standard-Cell-Based Analog Building Blocks for Nanometer SoCs" (Sections II and IV), with a 5-bit IREF DAC beside it.
 
-The signed-off cells so far are the two replica arrays of the generator, `portil_nrep` and `portil_prep`. Everything else in the specification is still open and stands in `signoff/pending`.
+The cells that pass drc, lvs and pex in `signoff` so far are the two replica arrays of the generator, `portil_nrep` and `portil_prep`, and the deep n-well island `portil_island` that holds them with one `sky130_fd_sc_hd__inv_1` and one `inv_4` from the kit. None is signed off, because the specification's rows are still open. Everything else in the specification stands in `signoff/pending`.
 
 ## 1 Commands
 
@@ -52,6 +52,7 @@ lappend auto_path /path/to/portil/portil
 package require portil
 set row  [portil::row portil_nunit 16]
 set ring [portil::guard_ring {-0.3 -0.3 21.9 9.1} ptap]
+set well [portil::dnw_island {0 0 52.5 21}]
 ```
 
 Each procedure creates a new cell and returns its name. `doc/library.rst` describes the procedures and the leaf cells.
