@@ -85,7 +85,7 @@ The window at tt 27 °C 0.8 V is compared below with the plan's sweep of single 
 
 The window agrees within 1% in all three runs, because its ends are set by channel current, and the extraction adds only capacitance (parasitics "c", no wire resistance), which does not enter a DC sweep. The 64 units are identical and the dummies, whose drain, gate and source are tied to the body, carry no current into DP or DN.
 
-The runs differ only at P low, which is drain-junction leakage. The plan's device has a drain of 0.26 um² and 2.52 um, while the extracted P unit has 0.27 um² and 2.54 um, so W1 is 2% higher. The schematic arrays give no junction areas, so the model falls back to its default junction current of about 10 fA, and W2 is 35% higher. The same default sets W2's lower end of the ss -20 °C row 29% above W1, which is why the design takes its ranges from the extracted island and not from the schematic.
+The runs differ mainly at P low, which is drain-junction leakage. The plan's device has a drain of 0.26 um² and 2.52 um, while the extracted P unit has 0.27 um² and 2.54 um, so W1 is 2% higher. The schematic arrays give no junction areas, so the model falls back to its default junction current of about 10 fA, and W2 is 35% higher. The same default sets W2's lower end of the ss -20 °C row 29% above W1, which is why the design takes its ranges from the extracted island and not from the schematic.
 
 ## 6 Loads at IREF = 100 pA
 
