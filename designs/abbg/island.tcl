@@ -129,7 +129,9 @@ proc island {} {
         A4    [expr {$row_x + 4370}] [expr {$row_y + 1190}] \
         Y4    [expr {$row_x + 5750}] [expr {$row_y + 1190}] \
         VPWR4 [expr {$row_x + 6210}] [expr {$row_y + 2720}]]
+    set cell_x [dict create]
     foreach {name x y} $cell_pins {
+        dict set cell_x $name $x
         if {![string match VPWR* $name]} {
             contact viali $x $y
             portil::paint_nm metal1 [expr {$x - 130}] [expr {$y - 175}] [expr {$x + 130}] [expr {$y + 175}]
@@ -168,14 +170,12 @@ proc island {} {
 
     # ports
     set index 1
-    foreach {name x edge} [list \
-        VBULKP $bulk_p top  VBULKN $bulk_n top  VDD $prep_source bottom \
-        VSS $nrep_source bottom  VREF $gate_n top \
-        DP [strap_x $prep_x D] top  DN [strap_x $nrep_x D] top \
-        A1 [lindex $cell_pins 1] bottom  Y1 [lindex $cell_pins 4] bottom \
-        VPWR1 [lindex $cell_pins 7] bottom  A4 [lindex $cell_pins 10] bottom \
-        Y4 [lindex $cell_pins 13] bottom  VPWR4 [lindex $cell_pins 16] bottom] {
-        set y [expr {$edge eq "top" ? $top - $strap : $bottom}]
+    set port_x [dict merge [dict create \
+        VBULKP $bulk_p VBULKN $bulk_n VDD $prep_source VSS $nrep_source VREF $gate_n \
+        DP [strap_x $prep_x D] DN [strap_x $nrep_x D]] $cell_x]
+    foreach name {VBULKP VBULKN VDD VSS VREF DP DN A1 Y1 VPWR1 A4 Y4 VPWR4} {
+        set x [dict get $port_x $name]
+        set y [expr {$name in {VBULKP VBULKN VREF DP DN} ? $top - $strap : $bottom}]
         portil::pin $name metal2 [expr {$x - $strap / 2}] $y [expr {$x + $strap / 2}] [expr {$y + $strap}] $index
         incr index
     }
