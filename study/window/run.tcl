@@ -3,13 +3,12 @@
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] window.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
 
 namespace eval run {
     variable here     [file dirname [file normalize [info script]]]
     variable step     0.005
     variable parallel 2
-    variable running  0
-    variable failures {}
 }
 
 # =============================================================================
@@ -108,19 +107,6 @@ proc run::walk {circuits name nets path foundName} {
 # Decks
 # =============================================================================
 
-proc run::fill {template output values} {
-    set channel [open $template]
-    set text [read $channel]
-    close $channel
-    set text [string map $values $text]
-    if {[regexp {@[A-Z_]+@} $text token]} {
-        error "run::fill: $template left $token unfilled"
-    }
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc run::common {point netlist folder} {
     lassign [window::split_point $point] corner temperature supply
     set pdk /opt/pdk
@@ -132,60 +118,13 @@ proc run::common {point netlist folder} {
 }
 
 # =============================================================================
-# ngspice, two at a time
-# =============================================================================
-
-proc run::batch {decks} {
-    variable parallel
-    variable running
-    variable failures
-    set failures {}
-    foreach deck $decks {
-        while {$running >= $parallel} {
-            vwait run::running
-        }
-        start $deck
-    }
-    while {$running > 0} {
-        vwait run::running
-    }
-    if {[llength $failures]} {
-        error "run::batch: ngspice failed on [join $failures {, }]"
-    }
-}
-
-proc run::start {deck} {
-    variable running
-    set channel [open |[list ngspice -b $deck 2>@1] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list run::collect $channel $deck [file rootname $deck].log]
-    incr running
-}
-
-proc run::collect {channel deck log} {
-    variable running
-    variable failures
-    set text [read $channel]
-    set output [open $log a]
-    puts -nonewline $output $text
-    close $output
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel}]} {
-        lappend failures $deck
-    }
-    incr running -1
-}
-
-# =============================================================================
 # Study
 # =============================================================================
 
 proc run::main {arguments} {
     variable step
     variable here
+    variable parallel
     if {[llength $arguments] < 2} {
         puts stderr "usage: tclsh run.tcl RUN_FOLDER NETLIST..."
         return 2
@@ -199,10 +138,6 @@ proc run::main {arguments} {
         }
     }
     file mkdir $folder
-    set ::env(OMP_NUM_THREADS) 1
-
-    # ngspice writes its BSIM4 check file into the working folder
-    cd $folder
     set netlist [join [lmap path $files {format {.include "%s"} $path}] \n]
     lassign [probe $files] probe junction
     puts "inv_1 PMOS: @$probe, VPWR1 junction $junction"
@@ -217,12 +152,12 @@ proc run::main {arguments} {
         foreach suffix {sweep.log bias.log n.txt p.txt bias.txt} {
             file delete [file join $folder ${point}_$suffix]
         }
-        fill [file join $here sweep.sp] $deck [concat [common $point $netlist $folder] \
+        ngspice::fill [file join $here sweep.sp] $deck [concat [common $point $netlist $folder] \
             @NSTART@ $nstart @NEND@ $nend @PSTART@ [format %.4f $pstart] @PEND@ [format %.4f $pend] \
             @STEP@ $step]
         lappend decks $deck
     }
-    batch $decks
+    ngspice::batch $decks $parallel
 
     # bias runs where both loops reach IREF
     set decks {}
@@ -240,11 +175,11 @@ proc run::main {arguments} {
             continue
         }
         set deck [file join $folder ${point}_bias.sp]
-        fill [file join $here bias.sp] $deck [concat [common $point $netlist $folder] \
+        ngspice::fill [file join $here bias.sp] $deck [concat [common $point $netlist $folder] \
             @VBULKN@ [format %.6f $nbody] @VBULKP@ [format %.6f $pbody] @PROBE@ $probe @JUNCTION@ $junction]
         lappend decks $deck
     }
-    batch $decks
+    ngspice::batch $decks $parallel
     return 0
 }
 

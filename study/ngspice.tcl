@@ -1,0 +1,81 @@
+# -----------------------------------------------------------------------------
+# ngspice.tcl : deck filling and batch runs for the studies
+# -----------------------------------------------------------------------------
+
+namespace eval ngspice {
+    variable running  0
+    variable failures {}
+}
+
+# Writes TEMPLATE to OUTPUT with the @TOKEN@ pairs of VALUES replaced
+proc ngspice::fill {template output values} {
+    set channel [open $template]
+    set text [read $channel]
+    close $channel
+    set text [string map $values $text]
+    if {[regexp {@[A-Z_]+@} $text token]} {
+        error "ngspice::fill: $template left $token unfilled"
+    }
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Runs DECKS, PARALLEL at a time with one thread each, and fails naming
+# every deck whose run failed
+proc ngspice::batch {decks parallel} {
+    variable running
+    variable failures
+    set ::env(OMP_NUM_THREADS) 1
+    set failures {}
+    foreach deck $decks {
+        while {$running >= $parallel} {
+            vwait ngspice::running
+        }
+        start $deck
+    }
+    while {$running > 0} {
+        vwait ngspice::running
+    }
+    if {[llength $failures]} {
+        error "ngspice::batch: ngspice failed on [join $failures {, }]"
+    }
+}
+
+proc ngspice::start {deck} {
+    variable running
+    set log [file rootname $deck].log
+    file delete $log
+
+    # ngspice writes model notes into its working folder
+    set working [pwd]
+    cd [file dirname $deck]
+    set channel [open |[list ngspice -b $deck 2>@1] r]
+    cd $working
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ngspice::collect $channel $deck $log]
+    incr running
+}
+
+proc ngspice::collect {channel deck log} {
+    variable running
+    variable failures
+    set text [read $channel]
+    set output [open $log a]
+    puts -nonewline $output $text
+    close $output
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+
+    # ngspice can give up on an operating point and still exit with 0
+    set input [open $log]
+    set text [read $input]
+    close $input
+    if {[catch {close $channel}] || [regexp -line {^Error|[Ee]rror:|doAnalyses|aborted|[Ss]ingular|too small|no such command} $text]
+            || [regexp {source stepping failed\n(?!Note: Transient op started\nNote: Transient op finished successfully)} $text]} {
+        lappend failures $deck
+    }
+    incr running -1
+}

@@ -1,0 +1,4 @@
+* template.sp : two tokens to fill
+v1 a 0 @SUPPLY@
+r1 a 0 @LOAD@
+.end
