@@ -5,7 +5,7 @@ ABBG Design Review
 1 Method
 ========
 
-The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3.
+The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, and the review of the revised plan in section 4.
 
 2 First Review
 ==============
@@ -110,9 +110,49 @@ A second review of the plan worked three cases from the plan and the specificati
      - At tt 27 °C 0.72 V the window ends at 85 pA, so 100 pA is out of reach, and each tt room row spans all three supplies.
      - major
      - Holds. The common window at 0.72 V is 0.43 to 85.3 pA. At 27 °C any IREF from 7.7 to 68 pA holds at 0.72, 0.8 and 0.88 V with the 1.25 margin. Rule for the window study: IREF is chosen for each temperature by whole rows met, not by points counted.
-     - pending row ``portil:review:iref_per_temperature``. The choice is made by the window study on the extracted island, and the DAC, mirrors and loops are sized for its range.
+     - the IREF programming table of the generator, one line for each process corner and temperature within the row ranges of the window study ("Loop Settling on the Extracted Island", section 2), and the table reader's 25 tests, which fail on a missing line or an IREF outside its range. Whole rows met at the programmed IREF come with the op bench in the IREF chain.
    * - 3
      - An amplifier of 5 nS into 3 pF is too slow for 100 us, and raising its gm meets the drain pole before 60 degrees of phase margin and the settling time can both be met.
      - major
-     - Does not hold at tt 27 °C 0.8 V with k = 64. The extracted P array gives gmb/gds of 3.88, a drain pole of 25.5 kHz and a crossover of 0.94 kHz at 5 nS. A gm of 66 nS crosses at 11.4 kHz (five time constants in 70 us) with 62.7 degrees, and a 2.08 MOhm zero resistor raises that to 84.6 degrees. The spread of gmb/gds across the window was not simulated, so the case stays open.
-     - pending row ``portil:review:loop_compensation``. The loop bench must show the phase margin at the highest gmb/gds and the settling at the lowest, before layout.
+     - Does not hold at tt 27 °C 0.8 V with k = 64. The extracted P array gives gmb/gds of 3.88, a drain pole of 25.5 kHz and a crossover of 0.94 kHz at 5 nS. A gm of 66 nS crosses at 11.4 kHz (five time constants in 70 us) with 62.7 degrees, and a 2.08 MOhm zero resistor raises that to 84.6 degrees. Across the window, with gm and the zero resistor tracking IREF, the settle study held 60 degrees at all 27 points and both loops in three forms (run S7, "Loop Settling on the Extracted Island", section 5). gmb/gds spreads from 0.70 to 7.7 over the 54 loops, and the lowest is at 0.88 V in every row.
+     - settle study, run S7, with ideal transconductors. Pending row ``portil:review:loop_compensation`` stays until the loop bench shows the same with the transistor-level amplifiers.
+
+4 Review of the Revised Plan
+============================
+
+The plan was revised when the window study showed that IREF must be programmed for each process corner and temperature, and the revision was reviewed once more in the same way. Its findings are listed below with the run or test that covers each, and the part of the work that brings it where that part is not built yet. The settle study is "Loop Settling on the Extracted Island", run S7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - A pfet_01v8 diode on VDD carrying 64 x IREF sits at a VSG of 0.59 to 0.83 V, so at tt 27 °C 0.72 V the DAC output keeps about 0.04 V and sinks about 21% low. The nfet_01v8 diode's VGS differs from DP's VREF, which puts the P feed 2.4 to 5.3% above the N feed at ss -20 °C 0.88 V.
+     - critical
+     - Each mirror reference has its drain held at VREF by a cascode or an amplifier on the common gate, and the DAC output keeps 0.15 V or more at 0.72 V.
+     - op bench printing the DAC output voltage and I(DP)/I(DN) at ss -20 0.88, tt 27 0.72 and ff 110 0.72. Comes with the IREF chain at schematic level. Nothing was run for it here.
+   * - DR15
+     - The drain pole scales with IREF over six decades, so a fixed compensation either settles too slowly at the top of ss 27 °C or keeps only about 9 degrees at tt -20 °C.
+     - critical
+     - gm and the zero resistor biased from copies of IREF, and 60 degrees a project row at all nine process and temperature points at the programmed IREF.
+     - settle study, sections 5 and 7: with gm = g x 64 x IREF and R = r / (64 x IREF), forms a, b and c keep 60.5, 62.1 and 60.1 degrees or more at all 27 points and both loops at the programmed IREF. The loop bench in signoff, with the transistor-level amplifiers, comes with the loops (pending row ``portil:goal:loop_phase_margin``).
+   * - DR16
+     - The device-voltage check as first planned fails a good design, because at ff 110 °C the N replicas see about 2.3 V from drain and gate to body.
+     - major
+     - Thin-device limits stated as the kit gives them: 1.95 V between any two of gate, drain and source, and VBS within the models' valid range.
+     - device-voltage check with a case at the ff 110 °C low end that passes and one just past 1.95 V that fails. Comes with the check (pending row ``portil:check:device_voltage``).
+   * - DR17
+     - The supply budget left out the DAC's dump current, which at code 1 caps IREF at ff 110 °C below the row's lower end.
+     - major
+     - The budget counts the dump, and the programming table keeps the code at 16 or more where the supply row binds.
+     - table reader tests ``programming-code-hot`` (code 15 on a 110 °C line fails) and ``programming-table-project`` (every committed code is 16 or more). The committed table gives a VDD term of 0.70 uA at ff 110 °C, the largest of the nine (settle study, section 2). The op bench printing the VDD, VDDBB and VSSBB currents apart comes with the IREF chain.
+   * - DR18
+     - The bulk reaches the replica drain through the bulk-to-drain capacitance with the opposite sign to gmb, so the transfer has a right-half-plane zero, and the tt and ss settle rows at -20 °C cannot be met while it stays.
+     - critical
+     - Bound stated in the plan, the cold tt and ss settle rows expected unmet, and the attempts named.
+     - settle study, section 4: pole and zero of both loops at every row on the extracted island, with a comparison against the plan's schematic run. Sections 5, 7 and 8 give the three forms against them and record the first attempt at the cold and ss 27 °C settle rows.

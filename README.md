@@ -37,7 +37,7 @@ The repository is laid out as follows.
 | Path            | Contents |
 |-----------------|----------|
 | `portil/`       | the Tcl package, with `leaf/` for the hand-drawn cells |
-| `designs/abbg/` | build scripts and schematics of the generator's cells |
+| `designs/abbg/` | build scripts and schematics of the generator's cells, and the IREF programming table |
 | `signoff/`      | `abbg.toml`, the locked limits and the pending list |
 | `tests/`        | tcltest suite and `misses`, the list of failing cases kept in it |
 | `study/`        | studies with their decks and short reports |
@@ -56,3 +56,13 @@ set well [portil::dnw_island {0 0 52.5 21}]
 ```
 
 Each procedure creates a new cell and returns its name. `doc/library.rst` describes the procedures and the leaf cells.
+
+## 5 IREF Programming
+
+IREF is programmed for each process corner and temperature of the specification, in `designs/abbg/programming.tsv`. Each line gives IIN, the DAC code, the IREF they give (code x IIN / 1024, for 64 replica units and 16 reference units) and the range of IREF that holds at all three supplies on the extracted island. Benches read the line of their corner's process and temperature. The table is checked against the specification's corners with:
+
+```sh
+tclsh designs/abbg/programming.tcl designs/abbg/programming.tsv signoff/abbg.limits.toml
+```
+
+It fails on a missing or second line, a garbled field, a code outside 1 to 31, a code below 16 at 110 °C and an IREF outside its range. The choice of each line is given in "Loop Settling on the Extracted Island", section 2.
