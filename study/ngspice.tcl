@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# ngspice.tcl : deck filling and batch runs for the studies
+# ngspice.tcl : decks, batch runs and output tables of the studies
 # -----------------------------------------------------------------------------
 
 namespace eval ngspice {
@@ -78,4 +78,48 @@ proc ngspice::collect {channel deck log} {
         lappend failures $deck
     }
     incr running -1
+}
+
+# =============================================================================
+# Output tables
+# =============================================================================
+
+# Reads a table with a header line of exactly COLUMNS and at least LEAST
+# data rows, and returns its rows.
+proc ngspice::read_table {path columns least} {
+    if {![file isfile $path]} {
+        error "ngspice::read_table: no file \"$path\""
+    }
+    set channel [open $path]
+    set text [string trimright [read $channel]]
+    close $channel
+    if {$text eq ""} {
+        error "ngspice::read_table: $path is empty"
+    }
+
+    set lines [split $text \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $columns} {
+        error "ngspice::read_table: $path line 1 has header \"$header\", expected \"$columns\""
+    }
+
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            error "ngspice::read_table: $path line $number has [llength $fields] values, expected [llength $columns]"
+        }
+        foreach field $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+                error "ngspice::read_table: $path line $number has \"$field\", not a number"
+            }
+        }
+        lappend rows [lmap field $fields {expr {double($field)}}]
+    }
+    if {[llength $rows] < $least} {
+        error "ngspice::read_table: $path has [llength $rows] data rows, expected at least $least"
+    }
+    return $rows
 }

@@ -480,7 +480,7 @@ test settle-final-two-rows {an operating point of two rows fails} -body {
 
 test settle-final-header {an operating point with its columns swapped fails} -body {
     settle_error {settle::read_final [settle_case final_header.txt]}
-} -match glob -result {1 {settle::read_table: *final_header.txt line 1 has header "vbulkn vbulkp", expected "vbulkp vbulkn"}}
+} -match glob -result {1 {ngspice::read_table: *final_header.txt line 1 has header "vbulkn vbulkp", expected "vbulkp vbulkn"}}
 
 # =============================================================================
 # Readers
@@ -488,29 +488,29 @@ test settle-final-header {an operating point with its columns swapped fails} -bo
 
 test settle-read-missing {a missing file fails} -body {
     settle_error {settle::read_ac [settle_case ac_absent.txt]}
-} -match glob -result {1 {settle::read_table: no file "*ac_absent.txt"}}
+} -match glob -result {1 {ngspice::read_table: no file "*ac_absent.txt"}}
 
 test settle-read-empty {an empty file fails} -body {
     set path [settle_scratch empty_ac.txt]
     close [open $path w]
     settle_error {settle::read_ac $path}
-} -match glob -result {1 {settle::read_table: *empty_ac.txt is empty}}
+} -match glob -result {1 {ngspice::read_table: *empty_ac.txt is empty}}
 
 test settle-read-header {a header with a column missing fails} -body {
     settle_error {settle::read_ac [settle_case ac_header.txt]}
-} -match glob -result {1 {settle::read_table: *ac_header.txt line 1 has header "frequency transfer transfer admittance", expected "frequency transfer transfer admittance admittance"}}
+} -match glob -result {1 {ngspice::read_table: *ac_header.txt line 1 has header "frequency transfer transfer admittance", expected "frequency transfer transfer admittance admittance"}}
 
 test settle-read-short-row {a row with a value missing fails} -body {
     settle_error {settle::read_ac [settle_case ac_short_row.txt]}
-} -match glob -result {1 {settle::read_table: *ac_short_row.txt line 6 has 4 values, expected 5}}
+} -match glob -result {1 {ngspice::read_table: *ac_short_row.txt line 6 has 4 values, expected 5}}
 
 test settle-read-text {a value that is not a number fails} -body {
     settle_error {settle::read_ac [settle_case ac_text.txt]}
-} -match glob -result {1 {settle::read_table: *ac_text.txt line 5 has "nan", not a number}}
+} -match glob -result {1 {ngspice::read_table: *ac_text.txt line 5 has "nan", not a number}}
 
 test settle-read-few-rows {nine data rows fail} -body {
     settle_error {settle::read_ac [settle_case ac_few_rows.txt]}
-} -match glob -result {1 {settle::read_table: *ac_few_rows.txt has 9 data rows, expected at least 10}}
+} -match glob -result {1 {ngspice::read_table: *ac_few_rows.txt has 9 data rows, expected at least 10}}
 
 test settle-read-ten-rows {ten data rows are read} -body {
     llength [settle::read_ac [settle_case ac_ten_rows.txt]]
@@ -530,7 +530,7 @@ test settle-read-time-repeat {a time that falls back fails} -body {
 
 test settle-read-transient-few-rows {a transient run of nine rows fails} -body {
     settle_error {settle::read_transient [settle_case tran_few_rows.txt]}
-} -match glob -result {1 {settle::read_table: *tran_few_rows.txt has 9 data rows, expected at least 10}}
+} -match glob -result {1 {ngspice::read_table: *tran_few_rows.txt has 9 data rows, expected at least 10}}
 
 # =============================================================================
 # Command line

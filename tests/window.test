@@ -145,7 +145,7 @@ test window-crossing-outside {IREF outside a sweep is reported, not extrapolated
 
 test window-sweep-missing {a missing sweep file fails} -body {
     window_error {window::read_sweep [window_case n_absent.txt] n 0.8}
-} -match glob -result {1 {window::read_table: no file *n_absent.txt"}}
+} -match glob -result {1 {ngspice::read_table: no file *n_absent.txt"}}
 
 test window-sweep-short-line {a line with a value missing fails} -body {
     window_error {window::read_sweep [window_case n_short_line.txt] n 0.8}
@@ -161,7 +161,7 @@ test window-sweep-truncated {a sweep that stops short of the range end fails} -b
 
 test window-sweep-header {a header that does not match fails} -body {
     window_error {window::read_sweep [window_case n_header.txt] n 0.8}
-} -match glob -result {1 {*n_header.txt has header "vbulkp drain bulk", expected "vbulkn drain bulk"}}
+} -match glob -result {1 {*n_header.txt line 1 has header "vbulkp drain bulk", expected "vbulkn drain bulk"}}
 
 test window-sweep-zero {a zero drain current fails} -body {
     window_error {window::read_sweep [window_case n_zero.txt] n 0.8}

@@ -2,6 +2,8 @@
 # settle.tcl : loop figures from the settle study runs
 # -----------------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
+
 namespace eval settle {
     variable columns {
         ac        {frequency transfer transfer admittance admittance}
@@ -17,46 +19,6 @@ namespace eval settle {
 # =============================================================================
 # Reading
 # =============================================================================
-
-# Reads a table with a header line of exactly COLUMNS and at least LEAST
-# data rows, and returns its rows.
-proc settle::read_table {path columns least} {
-    if {![file isfile $path]} {
-        error "settle::read_table: no file \"$path\""
-    }
-    set channel [open $path]
-    set text [string trimright [read $channel]]
-    close $channel
-    if {$text eq ""} {
-        error "settle::read_table: $path is empty"
-    }
-
-    set lines [split $text \n]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne $columns} {
-        error "settle::read_table: $path line 1 has header \"$header\", expected \"$columns\""
-    }
-
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            error "settle::read_table: $path line $number has [llength $fields] values, expected [llength $columns]"
-        }
-        foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                error "settle::read_table: $path line $number has \"$field\", not a number"
-            }
-        }
-        lappend rows [lmap field $fields {expr {double($field)}}]
-    }
-    if {[llength $rows] < $least} {
-        error "settle::read_table: $path has [llength $rows] data rows, expected at least $least"
-    }
-    return $rows
-}
 
 # Checks that the first column of ROWS read from PATH rises at every line.
 proc settle::rising {caller path rows name} {
@@ -76,7 +38,7 @@ proc settle::rising {caller path rows name} {
 proc settle::read_ac {path} {
     variable columns
     variable least_rows
-    set rows [read_table $path [dict get $columns ac] $least_rows]
+    set rows [ngspice::read_table $path [dict get $columns ac] $least_rows]
     set number 1
     foreach row $rows {
         incr number
@@ -92,7 +54,7 @@ proc settle::read_ac {path} {
 proc settle::read_transient {path} {
     variable columns
     variable least_rows
-    set rows [read_table $path [dict get $columns transient] $least_rows]
+    set rows [ngspice::read_table $path [dict get $columns transient] $least_rows]
     rising read_transient $path $rows time
     return $rows
 }
@@ -100,7 +62,7 @@ proc settle::read_transient {path} {
 # Closed-loop operating point as a dict of vbulkp and vbulkn
 proc settle::read_final {path} {
     variable columns
-    set rows [read_table $path [dict get $columns final] 1]
+    set rows [ngspice::read_table $path [dict get $columns final] 1]
     if {[llength $rows] != 1} {
         error "settle::read_final: $path has [llength $rows] data rows, expected 1"
     }

@@ -2,6 +2,8 @@
 # window.tcl : IREF window of the island from body sweeps
 # -----------------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
+
 namespace eval window {
     variable corners      {tt ss ff}
     variable temperatures {-20 27 110}
@@ -84,49 +86,13 @@ proc window::candidates {} {
 # Reading
 # =============================================================================
 
-# Reads a table with a header line of exactly COLUMNS and returns its rows.
-proc window::read_table {path columns} {
-    if {![file isfile $path]} {
-        error "window::read_table: no file \"$path\""
-    }
-    set channel [open $path]
-    set text [string trimright [read $channel]]
-    close $channel
-
-    set lines [split $text \n]
-    if {[llength $lines] < 2} {
-        error "window::read_table: $path has no data rows"
-    }
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne $columns} {
-        error "window::read_table: $path has header \"$header\", expected \"$columns\""
-    }
-
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            error "window::read_table: $path line $number has [llength $fields] values, expected [llength $columns]"
-        }
-        foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                error "window::read_table: $path line $number has \"$field\", not a number"
-            }
-        }
-        lappend rows [lmap field $fields {expr {double($field)}}]
-    }
-    return $rows
-}
-
 # Reads the SIDE sweep at SUPPLY and returns {body drain} rows within the
 # body range. The sweep must rise in body voltage, hold a sample at each end
 # of the range and carry a positive drain current throughout it.
 proc window::read_sweep {path side supply} {
     variable columns
     variable tolerance
-    set rows [read_table $path [dict get $columns $side]]
+    set rows [ngspice::read_table $path [dict get $columns $side] 1]
     lassign [body_range $side $supply] start end
 
     set previous {}
@@ -332,7 +298,7 @@ proc window::load {folder} {
             if {![file isfile $path]} {
                 error "window::load: no bias run for point $point ($path)"
             }
-            set rows [read_table $path [dict get $columns bias]]
+            set rows [ngspice::read_table $path [dict get $columns bias] 1]
             if {[llength $rows] != 1} {
                 error "window::load: $path has [llength $rows] rows, expected 1"
             }
