@@ -117,7 +117,7 @@ The crossover fc (Hz), the phase margin (degrees) and the linear settle time t (
 | ff 110, P | 115500 | 88.1 | 6.89 | 767800 | 98.4 | 1.04 | 571200 | 76.5 | 1.39 |
 | ff 110, N | 183300 | 85.1 | 4.34 | 465700 | 93.2 | 1.71 | 773000 | 70.4 | 1.03 |
 
-Form a crosses at 0.1 to 0.2 of the N loop's zero and is the slowest everywhere. Forms b and c both cross 3 to 6 times higher. Form b is faster on the P loops, whose zero it removes, and form c on most N loops, because its common-gate device moves the N drain pole well above the crossover. In every form the margin is set by the P loops at ss 27 °C and ss 110 °C and the N loops at ss 110 °C, and the time by the N loop at ss -20 °C.
+Form a crosses at 0.05 to 0.08 of the N loop's zero and is the slowest everywhere. Forms b and c cross 3 to 8 times higher. By linear estimate form b is faster on every P loop, whose zero it removes, and form c on every N loop, because its common-gate device moves the N drain pole well above the crossover. The least margins in the table are at ss 27 °C and ss 110 °C, and the slowest loop in every form is the N loop at ss -20 °C. The least margin over all 54 loops can lie at another supply than the one shown.
 
 The r that the grid picks for forms a and c puts the compensation zero 1/(2 pi R C) far below the crossover, by 197 times in form a and 1370 times in form c at tt 27 °C for the P loop. At the crossover the 3 pF then carries no signal, and the loop integrates on the bulk's own capacitance. This is shown by the hand calculation below, at tt 27 °C 0.88 V for the P loop in form a. The crossover in form b is set by R against the bulk's own capacitance, and the residual feed-forward of the dummy (|H| of 0.003 to 0.04 at high frequency) stops r from rising further, because gm x R x |H| must stay below 1.
 
@@ -173,7 +173,7 @@ The ways still open are the plan's attempts of Portil Architecture section 7.2 t
 
 ## 9 Choice for the Loop Design
 
-The loops will be drawn in form b, because it is the form that settles all but one of the 18 loops stepped within 40 linear estimates while keeping 60 degrees at every point, and its steps follow its linear estimates. The only loop it leaves unsettled is the N loop at ss -20 °C, which no form settles. Form c is faster by linear estimate at the slowest point (45.1 against 57.2 ms) and settles ss 27 °C sooner (287 against 374 us), but it leaves 8 loops unsettled, including both loops at ss 110 °C and tt 110 °C, whose rows it would otherwise meet. The run's own rule, which the study's driver applies, picks the form with the fewest unsettled loops and then the shortest slowest step.
+The loops will be drawn in form b, because it is the form that settles all but one of the 18 loops stepped within 40 linear estimates while keeping 60 degrees at every point, and its steps follow its linear estimates. The only loop it leaves unsettled is the N loop at ss -20 °C, which no form settles. Form c is faster by linear estimate at the slowest point (45.1 against 57.2 ms) and settles ss 27 °C sooner (287 against 374 us), but it leaves 8 loops unsettled, including both loops at ss 110 °C and tt 110 °C, whose rows it would otherwise meet. The driver picks the form with the fewest unsettled loops and then the shortest slowest step.
 
 The figures of form b that the loop design must reproduce are listed below.
 
@@ -186,7 +186,7 @@ The figures of form b that the loop design must reproduce are listed below.
 | dummy drain bias | 1.0 V / (64 x IREF) for P, 0.5 V / (64 x IREF) for N, to VREF, leakage cancelled | 255 MOhm, 128 MOhm |
 | least phase margin | 62.1 degrees over 54 loops | 73.0 (P), 92.0 (N) |
 
-A gm of 68 x 64 x IREF from a differential pair in weak inversion needs a tail of about 2 x 1.3 UT x 68 x 64 x IREF, about 290 x IREF at 27 °C. At ff 110 °C (2.64 nA) that is about 0.8 uA for each amplifier, which with the 0.70 uA VDD term of section 2 keeps the generator within the 4 uA row. The reference input of each amplifier must be biased at VREF without the dummy's leakage moving it, which the study did with an ideal current. The zero resistor grows to 2.3 GOhm at ss -20 °C, so at the cold rows the 3 pF holds its bulk only on a millisecond scale, and the start-up design cannot count on it against the coupling between the bulks in the first microseconds (DR13).
+A gm of 68 x 64 x IREF from a differential pair in weak inversion needs a tail of about 2 x 1.3 UT x 68 x 64 x IREF, about 290 x IREF at 27 °C. At ff 110 °C (2.64 nA) that is about 0.77 uA for each amplifier, which with the 0.70 uA VDD term of section 2 leaves about 1.7 uA of the 4 uA row for the references and copies. The reference input of each amplifier must be biased at VREF without the dummy's leakage moving it, which the study did with an ideal current. The zero resistor grows to 2.3 GOhm at ss -20 °C, so at the cold rows the 3 pF holds its bulk only on a millisecond scale, and the start-up design cannot count on it against the coupling between the bulks in the first microseconds (DR13).
 
 ## 10 Not Covered
 
