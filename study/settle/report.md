@@ -121,9 +121,11 @@ Form a crosses at 0.05 to 0.08 of the N loop's zero and is the slowest everywher
 
 The r that the grid picks for forms a and c puts the compensation zero 1/(2 pi R C) far below the crossover, by 197 times in form a and 1370 times in form c at tt 27 °C for the P loop. At the crossover the 3 pF then carries no signal, and the loop integrates on the bulk's own capacitance. This is shown by the hand calculation below, at tt 27 °C 0.88 V for the P loop in form a. The crossover in form b is set by R against the bulk's own capacitance, and the residual feed-forward of the dummy (|H| of 0.003 to 0.04 at high frequency) stops r from rising further, because gm x R x |H| must stay below 1.
 
-## 6 Hand Calculation of One Crossover
+## 6 Hand Calculation of One Crossover and Margin
 
 At tt 27 °C 0.88 V, run S7 gives the P loop gmb/gds = 3.28, a drain pole fp of 15.89 kHz, and a bulk capacitance of 0.46 pF (the imaginary part of Y over 2 pi f at 6.3 kHz). In form a, gm = 1.468 x 64 x 61.23 pA = 5.753 nS and R = 6.813 / (64 x 61.23 pA) = 1.74 GOhm. Near 6 kHz the series branch is nearly all R (1/(2 pi f C) is 8.8 MOhm), and 1/(2 pi f Cb) is 58 MOhm, so the bulk impedance is that of Cb within about 3%. The loop gain is then |T| = gm (gmb/gds) / (2 pi f Cb sqrt(1 + (f/fp)²)), and gm (gmb/gds) / (2 pi Cb) = 18.87 nS / 2.89 pF = 6.53 kHz. Solving f sqrt(1 + (f/15.89 kHz)²) = 6.53 kHz gives a crossover of 6.10 kHz, against 6.02 kHz from the script, 1.3% apart. The zero at 95 kHz changes the gain at 6 kHz by 0.2%.
+
+The margin follows from the same figures. At 6.02 kHz the transfer lags by atan(f/fp) + atan(f/fz) = 20.7 + 3.6 degrees, so its phase is 155.6 degrees. The bulk admittance is 17.5 nS of capacitance and 2.33 nS of conductance, which is the 0.58 nS of R and the 1.75 nS real part of Y at 6.3 kHz (the bulk's loss through the bulk-to-drain capacitance into DP). Its impedance is therefore at -82.4 degrees, and T = -gm H Z has a phase of 180 + 155.6 - 82.4 - 360 = -106.8 degrees, a margin of 73.2 degrees against 72.7 degrees from the script.
 
 ## 7 Transient Step
 
