@@ -21,6 +21,19 @@ proc ngspice::fill {template output values} {
     close $channel
 }
 
+# Include lines for the netlists at PATHS, each of which must exist
+proc ngspice::includes {paths} {
+    set lines {}
+    foreach path $paths {
+        set path [file normalize $path]
+        if {![file isfile $path]} {
+            error "ngspice::includes: no netlist \"$path\""
+        }
+        lappend lines [format {.include "%s"} $path]
+    }
+    join $lines \n
+}
+
 # Runs DECKS, PARALLEL at a time with one thread each, and fails naming
 # every deck whose run failed
 proc ngspice::batch {decks parallel} {

@@ -51,3 +51,13 @@ test ngspice-batch-missing {a deck that does not exist fails} -body {
     set missing [file join [tcltest::configure -tmpdir] ngspice none.sp]
     list [catch {ngspice::batch [list $missing] 1} message] $message
 } -match glob -result {1 {ngspice::batch: ngspice failed on *none.sp}}
+
+test ngspice-includes {one include line a netlist, in order} -body {
+    set first [ngspice_scratch divider.sp]
+    set second [ngspice_scratch template.sp]
+    expr {[ngspice::includes [list $first $second]] eq ".include \"$first\"\n.include \"$second\""}
+} -result 1
+
+test ngspice-includes-missing {a netlist that does not exist fails} -body {
+    list [catch {ngspice::includes [list [file join [tcltest::configure -tmpdir] ngspice none.spice]]} message] $message
+} -match glob -result {1 {ngspice::includes: no netlist "*none.spice"}}

@@ -229,13 +229,10 @@ proc settle_run::main {arguments} {
     }
     set folder [file normalize [lindex $arguments 0]]
     set files [lmap path [lrange $arguments 1 end] {file normalize $path}]
-    foreach path $files {
-        if {![file isfile $path]} {
-            puts stderr "settle: no netlist \"$path\""
-            return 1
-        }
+    if {[catch {ngspice::includes $files} netlist]} {
+        puts stderr $netlist
+        return 1
     }
-    set netlist [join [lmap path $files {format {.include "%s"} $path}] \n]
     file mkdir $folder
     set table [programming::load [file join $root designs abbg programming.tsv] \
         [file join $root signoff abbg.limits.toml]]

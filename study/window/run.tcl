@@ -131,14 +131,11 @@ proc run::main {arguments} {
     }
     set folder [file normalize [lindex $arguments 0]]
     set files [lmap path [lrange $arguments 1 end] {file normalize $path}]
-    foreach path $files {
-        if {![file isfile $path]} {
-            puts stderr "run: no netlist \"$path\""
-            return 1
-        }
+    if {[catch {ngspice::includes $files} netlist]} {
+        puts stderr $netlist
+        return 1
     }
     file mkdir $folder
-    set netlist [join [lmap path $files {format {.include "%s"} $path}] \n]
     lassign [probe $files] probe junction
     puts "inv_1 PMOS: @$probe, VPWR1 junction $junction"
 
