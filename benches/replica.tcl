@@ -1,0 +1,191 @@
+# -----------------------------------------------------------------------------
+# replica.tcl : loops and loop benches of the replica loops
+# -----------------------------------------------------------------------------
+
+namespace eval replica {
+    variable here    [file dirname [file normalize [info script]]]
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable units   64
+    variable vssbb   -2.5
+    variable columns {
+        loops {y1 vref supply1 supply4 junction vdd vddbb vssbb vbulkp vbulkn dp dpref dn dnref}
+        loop  {frequency gain gain}
+    }
+}
+
+source [file join $replica::root study ngspice.tcl]
+source [file join $replica::root study settle settle.tcl]
+source [file join $replica::root study window run.tcl]
+source [file join $replica::root designs abbg programming.tcl]
+
+# =============================================================================
+# Corner
+# =============================================================================
+
+# The corner that signoff runs, as a dict of process, temperature, vdd,
+# vddbb, header, netlist and folder, from the SIGNOFF_ variables of ENVIRONMENT
+proc replica::corner {environment} {
+    set names {
+        process     SIGNOFF_PROCESS
+        temperature SIGNOFF_TEMP
+        vdd         SIGNOFF_VDD
+        vddbb       SIGNOFF_VDDBB
+        header      SIGNOFF_HEADER
+        netlist     SIGNOFF_NETLIST
+        folder      SIGNOFF_DIR
+    }
+    set corner [dict create]
+    dict for {key name} $names {
+        if {![dict exists $environment $name] || [string trim [dict get $environment $name]] eq ""} {
+            error "replica::corner: $name is not set"
+        }
+        dict set corner $key [string trim [dict get $environment $name]]
+    }
+    foreach key {temperature vdd vddbb} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            error "replica::corner: $key \"[dict get $corner $key]\" is not a number"
+        }
+    }
+    foreach key {header netlist} {
+        if {![file isfile [dict get $corner $key]]} {
+            error "replica::corner: no $key file \"[dict get $corner $key]\""
+        }
+    }
+    if {![file isdirectory [dict get $corner folder]]} {
+        error "replica::corner: no run folder \"[dict get $corner folder]\""
+    }
+    return $corner
+}
+
+# IREF of the programming table's line for the process and temperature of CORNER
+proc replica::iref {corner} {
+    variable root
+    set table [programming::load [file join $root designs abbg programming.tsv] \
+        [file join $root signoff abbg.limits.toml]]
+    dict get [programming::lookup $table [dict get $corner process] [dict get $corner temperature]] iref
+}
+
+# Device path and VPWR-side junction of the inv_1 PMOS under xloops.xi
+proc replica::probe {netlist} {
+    set circuits [run::subcircuits [list $netlist]]
+    if {![dict exists $circuits portil_island]} {
+        error "replica::probe: no subcircuit portil_island in $netlist"
+    }
+    set ports [lindex [dict get $circuits portil_island] 0]
+    set found {}
+    run::walk $circuits portil_island [lmap port $ports {list $port $port}] xloops.xi found
+    if {[llength $found] != 1} {
+        error "replica::probe: expected one pfet_01v8_hvt between VPWR1 and Y1, found [llength $found]"
+    }
+    lassign [lindex $found 0] path junction
+    list @$path $junction
+}
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+# Figures of the loops bench from one row of its output table, at IREF
+proc replica::loops_figures {row iref} {
+    variable columns
+    if {!([string is double -strict $iref] && $iref > 0)} {
+        error "replica::loops_figures: IREF \"$iref\" is not a positive number"
+    }
+    set names [dict get $columns loops]
+    if {[llength $row] != [llength $names]} {
+        error "replica::loops_figures: [llength $row] values, expected [llength $names]"
+    }
+    foreach name $names value $row {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "replica::loops_figures: $name \"$value\" is not a number"
+        }
+        set $name $value
+    }
+    if {!($supply1 > 0)} {
+        error "replica::loops_figures: inv_1 supply current $supply1 is not positive"
+    }
+
+    # supply currents drawn by the loops, load cells and feeds left out
+    dict create \
+        inv1_vout_error_mv      [expr {1e3 * ($y1 - $vref)}] \
+        inv1_current_error_pct  [expr {100.0 * ($supply1 / $iref - 1.0)}] \
+        inv4_current_error_pct  [expr {100.0 * ($supply4 / (4.0 * $iref) - 1.0)}] \
+        vdd_current_ua          [expr {1e6 * (-$vdd - $supply1 - $supply4)}] \
+        vddbb_current_ua        [expr {-1e6 * $vddbb}] \
+        vssbb_current_ua        [expr {1e6 * $vssbb}] \
+        vbulkp_v                $vbulkp \
+        vbulkn_v                $vbulkn \
+        dp_offset_mv            [expr {1e3 * ($dp - $dpref)}] \
+        dn_offset_mv            [expr {1e3 * ($dn - $dnref)}] \
+        junction_share_pct      [expr {100.0 * abs($junction) / $supply1}]
+}
+
+# Crossover and phase margin of a loop gain table, rows {frequency re im}
+proc replica::margin {rows} {
+    set found [settle::crossover $rows]
+    list [dict get $found fc] [dict get $found pm]
+}
+
+# Prints FIGURES as signoff reads them
+proc replica::print {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# =============================================================================
+# Benches
+# =============================================================================
+
+proc replica::deck {name corner iref} {
+    variable here
+    variable vssbb
+    set folder [dict get $corner folder]
+    set output [file join $folder $name]
+    set values [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
+        @IREF@ [format %.6e $iref] @VSSBB@ $vssbb @OUTPUT@ $output]
+    if {$name eq "loops"} {
+        lassign [probe [dict get $corner netlist]] path junction
+        lappend values @PROBE@ $path @JUNCTION@ $junction
+    }
+    set deck [file join $folder $name.sp]
+    ngspice::fill [file join $here $name.sp] $deck $values
+    ngspice::batch [list $deck] 1
+    return $output
+}
+
+proc replica::main {name} {
+    variable columns
+    try {
+        set corner [corner [array get ::env]]
+        set iref [iref $corner]
+        set output [deck $name $corner $iref]
+        if {$name eq "loops"} {
+            set rows [ngspice::read_table $output [dict get $columns loops] 1]
+            if {[llength $rows] != 1} {
+                error "replica::main: $output has [llength $rows] rows, expected 1"
+            }
+            print [loops_figures [lindex $rows 0] $iref]
+        } else {
+            set figures [dict create]
+            set margins {}
+            foreach loop {p n} {
+                set rows [ngspice::read_table ${output}_$loop.txt [dict get $columns loop] 10]
+                lassign [margin $rows] fc pm
+                dict set figures ${loop}_crossover_hz $fc
+                dict set figures ${loop}_margin_deg $pm
+                lappend margins $pm
+            }
+            print $figures
+
+            # one name for both loops, each value judged by the margin rows
+            foreach pm $margins {
+                puts [format "margin_deg = %.6g" $pm]
+            }
+        }
+    } on error message {
+        puts stderr "$name bench: $message"
+        return 1
+    }
+    return 0
+}

@@ -1,0 +1,2 @@
+* header case of the replica bench tests
+.temp 27
