@@ -65,9 +65,32 @@ proc replica::iref {corner} {
     dict get [programming::lookup $table [dict get $corner process] [dict get $corner temperature]] iref
 }
 
+# NETLIST and every file that it includes, at any depth
+proc replica::included {netlist} {
+    set found {}
+    set pending [list [file normalize $netlist]]
+    while {[llength $pending]} {
+        set pending [lassign $pending path]
+        if {$path in $found} {
+            continue
+        }
+        if {![file isfile $path]} {
+            error "replica::included: no netlist \"$path\""
+        }
+        lappend found $path
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach {line name} [regexp -all -inline -line -nocase {^\s*\.include\s+"?([^"\s]+)"?} $text] {
+            lappend pending [file normalize [file join [file dirname $path] $name]]
+        }
+    }
+    return $found
+}
+
 # Device path and VPWR-side junction of the inv_1 PMOS under xloops.xi
 proc replica::probe {netlist} {
-    set circuits [run::subcircuits [list $netlist]]
+    set circuits [run::subcircuits [included $netlist]]
     if {![dict exists $circuits portil_island]} {
         error "replica::probe: no subcircuit portil_island in $netlist"
     }

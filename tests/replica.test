@@ -88,6 +88,14 @@ test replica-probe {the inv_1 PMOS is found below xloops.xi with its VPWR1 junct
     replica::probe [file join $replica_cases netlist.spice]
 } -result {@m.xloops.xi.x1.x1.msky130_fd_pr__pfet_01v8_hvt ibd}
 
+test replica-probe-include {the island is found through an include line} -body {
+    replica::probe [file join $replica_cases include.spice]
+} -result {@m.xloops.xi.x1.x1.msky130_fd_pr__pfet_01v8_hvt ibd}
+
+test replica-probe-include-missing {an included file that is not there fails} -body {
+    list [catch {replica::probe [file join $replica_cases missing.spice]} message] $message
+} -match glob -result {1 {replica::included: no netlist *absent.spice"}}
+
 test replica-probe-island {a netlist without the island fails} -body {
     list [catch {replica::probe [file join $replica_cases header.spice]} message] $message
 } -match glob -result {1 {replica::probe: no subcircuit portil_island in *header.spice}}

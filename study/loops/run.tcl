@@ -1,0 +1,366 @@
+# -----------------------------------------------------------------------------
+# run.tcl : loops study over the 27 points of the range
+# -----------------------------------------------------------------------------
+# usage: tclsh study/loops/run.tcl FOLDER ISLAND PREP NREP [--no-transients]
+#        ISLAND, PREP and NREP are the netlists of portil_island, portil_prep
+#        and portil_nrep, schematic or extracted.
+
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches replica.tcl]
+
+namespace eval loops {
+    variable here      [file dirname [file normalize [info script]]]
+    variable processes {tt ss ff}
+    variable grid      {-20 27 110}
+    variable supplies  {0.72 0.8 0.88}
+    variable parallel  7
+    variable linear    40
+    variable longest   0.05
+    variable shortest  1e-3
+    variable limits {
+        inv1_vout_error_mv     {-10 10}
+        inv1_current_error_pct {-10 10}
+        inv4_current_error_pct {-15 15}
+        p_margin_deg           {60 {}}
+        n_margin_deg           {60 {}}
+    }
+}
+
+# =============================================================================
+# Limits
+# =============================================================================
+
+# Names of the figures in FIGURES that miss their limits, in the order of
+# the limits; a figure that is absent or no number fails
+proc loops::misses {figures} {
+    variable limits
+    set found {}
+    dict for {name bounds} $limits {
+        if {![dict exists $figures $name]} {
+            error "loops::misses: no figure $name"
+        }
+        set value [dict get $figures $name]
+        if {![string is double -strict $value]} {
+            error "loops::misses: $name \"$value\" is not a number"
+        }
+        lassign $bounds low high
+        if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+# =============================================================================
+# Loop gain check
+# =============================================================================
+
+# Loop gain rows {frequency re im} from the return ratios of a current and
+# a voltage injection at the same node, T = (Ti Tv - 1) / (Ti + Tv + 2)
+proc loops::combine {current voltage} {
+    if {[llength $current] != [llength $voltage] || ![llength $current]} {
+        error "loops::combine: [llength $current] current rows against [llength $voltage] voltage rows"
+    }
+    set found {}
+    foreach left $current right $voltage {
+        lassign $left frequency ire iim
+        lassign $right other vre vim
+        if {abs($frequency - $other) > 1e-9 * $frequency} {
+            error "loops::combine: frequency $frequency against $other"
+        }
+        lassign [settle::multiply [list $ire $iim] [list $vre $vim]] pre pim
+        set top [list [expr {$pre - 1.0}] $pim]
+        set bottom [list [expr {$ire + $vre + 2.0}] [expr {$iim + $vim}]]
+        lappend found [list $frequency {*}[settle::divide $top $bottom]]
+    }
+    return $found
+}
+
+# =============================================================================
+# One point
+# =============================================================================
+
+proc loops::header {path process temperature supply} {
+    set pdk /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set pdk $::env(PDK_ROOT)
+    }
+    set channel [open $path w]
+    puts $channel "* $process $temperature C $supply V"
+    puts $channel ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process"
+    puts $channel ".option gmin=1e-15"
+    puts $channel ".temp $temperature"
+    puts $channel ".param vdd=$supply"
+    puts $channel ".param vddbb=3.3"
+    close $channel
+}
+
+proc loops::netlist {path islands} {
+    variable here
+    set root [file dirname [file dirname $here]]
+    set pdk /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set pdk $::env(PDK_ROOT)
+    }
+    set files [list $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice {*}$islands]
+    foreach cell {portil_loops portil_loop_p portil_loop_n portil_ap portil_an portil_hold} {
+        lappend files [file join $root designs abbg $cell.spice]
+    }
+    set channel [open $path w]
+    puts $channel [ngspice::includes $files]
+    close $channel
+}
+
+# Transient of MODE (step or release) at CORNER, as {settle_p settle_n peak_p peak_n}
+proc loops::transient {corner iref mode finish} {
+    variable here
+    set folder [dict get $corner folder]
+    set output [file join $folder $mode]
+    set edge [expr {$finish / 100.0}]
+    set rise [expr {$finish / 1e5}]
+    set vdd [dict get $corner vdd]
+    if {$mode eq "step"} {
+        set step [format %.6e [expr {6.4 * $iref}]]
+        set source [join [list \
+            "ven     en      0  {vdd}" \
+            "istepp  dp      0  dc 0 pulse(0 $step $edge $rise $rise 1e3 2e3)" \
+            "istepn  0       dn dc 0 pulse(0 $step $edge $rise $rise 1e3 2e3)"] \n]
+        set final "alter istepp dc = $step\nalter istepn dc = $step"
+    } else {
+        set source "ven     en      0  dc 0 pwl(0 0 $edge 0 [expr {$edge + $rise}] $vdd)"
+        set final "alter ven dc = $vdd"
+    }
+    set deck [file join $folder $mode.sp]
+    ngspice::fill [file join $here transient.sp] $deck [list \
+        @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
+        @IREF@ [format %.6e $iref] @VSSBB@ $replica::vssbb @MODE@ $source @FINAL@ $final \
+        @STEP@ [format %.4e [expr {$finish / 4000.0}]] @FINISH@ [format %.4e $finish] \
+        @MAXSTEP@ [format %.4e [expr {$finish / 1000.0}]] @OUTPUT@ $output]
+    ngspice::batch [list $deck] 1
+
+    set final [lindex [ngspice::read_table ${output}_final.txt {vbulkp vbulkn} 1] 0]
+    set found {}
+    foreach column {vbulkp vbulkn} value $final {
+        if {[catch {settle::step_time ${output}_tran.txt $column $value $edge} time]} {
+            lappend found unsettled
+        } else {
+            lappend found $time
+        }
+    }
+    set peaks {0.0 0.0}
+    set times [lmap row [ngspice::read_table ${output}_tran.txt {time vbulkp vbulkn} 10] {lindex $row 0}]
+    foreach row [ngspice::read_table ${output}_current.txt {time ip in} 10] {
+        if {[lindex $row 0] >= $edge} {
+            lset peaks 0 [expr {max([lindex $peaks 0], abs([lindex $row 1]))}]
+            lset peaks 1 [expr {max([lindex $peaks 1], abs([lindex $row 2]))}]
+        }
+    }
+    concat $found $peaks
+}
+
+# Loops, loop and transient figures of the point in FOLDER, written to its result.tcl
+proc loops::point {folder} {
+    variable linear
+    variable longest
+    variable shortest
+    set transients 1
+    source [file join $folder point.tcl]
+    set corner [dict create process $process temperature $temperature vdd $supply vddbb 3.3 \
+        header [file join $folder header.spice] netlist [file join $folder netlist.spice] folder $folder]
+    set iref [replica::iref $corner]
+
+    set output [replica::deck loops $corner $iref]
+    set rows [ngspice::read_table $output [dict get $replica::columns loops] 1]
+    set result [replica::loops_figures [lindex $rows 0] $iref]
+
+    set output [replica::deck loop $corner $iref]
+    set slowest {}
+    foreach loop {p n} {
+        lassign [replica::margin [ngspice::read_table ${output}_$loop.txt [dict get $replica::columns loop] 10]] fc pm
+        dict set result ${loop}_crossover_hz $fc
+        dict set result ${loop}_margin_deg $pm
+        set time [settle::linear_time $fc]
+        if {$slowest eq "" || $time > $slowest} {
+            set slowest $time
+        }
+    }
+    dict set result linear_us [expr {1e6 * $slowest}]
+
+    # feed step at every point; release from the hold at 0.8 V only
+    set finish [expr {min($longest, max($shortest, $linear * $slowest))}]
+    set modes {}
+    if {$transients} {
+        lappend modes step
+        if {$supply == 0.8} {
+            lappend modes release
+        }
+    }
+    foreach mode $modes {
+        lassign [transient $corner $iref $mode $finish] settle_p settle_n peak_p peak_n
+        dict set result ${mode}_p_us [expr {$settle_p eq "unsettled" ? "unsettled" : 1e6 * $settle_p}]
+        dict set result ${mode}_n_us [expr {$settle_n eq "unsettled" ? "unsettled" : 1e6 * $settle_n}]
+        dict set result ${mode}_peak_p_na [expr {1e9 * $peak_p}]
+        dict set result ${mode}_peak_n_na [expr {1e9 * $peak_n}]
+    }
+    set channel [open [file join $folder result.tcl] w]
+    puts $channel [list set result $result]
+    close $channel
+}
+
+# =============================================================================
+# Tables
+# =============================================================================
+
+proc loops::number {value format} {
+    if {[string is double -strict $value]} {
+        return [format $format $value]
+    }
+    return $value
+}
+
+# Markdown tables of RESULTS, a list of {point figures}, with the counts of
+# points and rows met
+proc loops::tables {results} {
+    set lines {}
+    lappend lines "| Point | Vout error (mV) | inv_1 (%) | inv_4 (%) | VDD (uA) | VDDBB (uA) | VSSBB (uA) | VBULKP (V) | VBULKN (V) | Junction (%) | P fc (Hz) | P pm | N fc (Hz) | N pm | Misses |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set rows [dict create]
+    set met 0
+    foreach entry $results {
+        lassign $entry point figures
+        set missed [misses $figures]
+        if {![llength $missed]} {
+            incr met
+        }
+        lassign [split $point _] process temperature supply
+        dict lappend rows "$process $temperature" [expr {[llength $missed] == 0}]
+        set cells [list $point]
+        foreach {name format} {inv1_vout_error_mv %.2f inv1_current_error_pct %.2f inv4_current_error_pct %.2f
+                vdd_current_ua %.4f vddbb_current_ua %.4f vssbb_current_ua %.4f vbulkp_v %.3f vbulkn_v %.3f
+                junction_share_pct %.3f p_crossover_hz %.4g p_margin_deg %.1f n_crossover_hz %.4g n_margin_deg %.1f} {
+            lappend cells [number [dict get $figures $name] $format]
+        }
+        lappend cells [expr {[llength $missed] ? [join $missed {, }] : "none"}]
+        lappend lines "| [join $cells { | }] |"
+    }
+    set whole 0
+    dict for {row flags} $rows {
+        if {[lsearch -exact $flags 0] < 0} {
+            incr whole
+        }
+    }
+    lappend lines "" "Points met: $met of [llength $results]. Whole rows met: $whole of [dict size $rows]."
+
+    lappend lines "" "| Point | Step P (us) | Step N (us) | Linear (us) | Release P (us) | Release N (us) | Peak P (nA) | Peak N (nA) |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach entry $results {
+        lassign $entry point figures
+        set cells [list $point]
+        foreach name {step_p_us step_n_us linear_us release_p_us release_n_us release_peak_p_na release_peak_n_na} {
+            lappend cells [expr {[dict exists $figures $name] ? [number [dict get $figures $name] %.4g] : ""}]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    join $lines \n
+}
+
+# =============================================================================
+# Study
+# =============================================================================
+
+proc loops::main {arguments} {
+    variable processes
+    variable grid
+    variable supplies
+    variable parallel
+    if {[lindex $arguments 0] eq "--point"} {
+        if {[catch {point [lindex $arguments 1]} message]} {
+            puts stderr "[lindex $arguments 1]: $message"
+            return 1
+        }
+        return 0
+    }
+    if {[lindex $arguments 0] eq "--tables"} {
+        set folder [lindex $arguments 1]
+        set channel [open [file join $folder summary.txt]]
+        set results [split [string trim [read $channel]] \n]
+        close $channel
+        set channel [open [file join $folder tables.md] w]
+        puts $channel [tables $results]
+        close $channel
+        return 0
+    }
+    set transients 1
+    if {[lindex $arguments end] eq "--no-transients"} {
+        set transients 0
+        set arguments [lrange $arguments 0 end-1]
+    }
+    if {[llength $arguments] != 4} {
+        puts stderr "usage: tclsh run.tcl FOLDER ISLAND PREP NREP \[--no-transients\]"
+        return 2
+    }
+    set folder [file normalize [lindex $arguments 0]]
+    if {[catch {ngspice::includes [lrange $arguments 1 end]} message]} {
+        puts stderr $message
+        return 1
+    }
+    set islands [lmap path [lrange $arguments 1 end] {file normalize $path}]
+    file mkdir $folder
+
+    set points {}
+    foreach process $processes {
+        foreach temperature $grid {
+            foreach supply $supplies {
+                set point [file join $folder ${process}_${temperature}_$supply]
+                file mkdir $point
+                header [file join $point header.spice] $process $temperature $supply
+                netlist [file join $point netlist.spice] $islands
+                set channel [open [file join $point point.tcl] w]
+                puts $channel [list set process $process]
+                puts $channel [list set temperature $temperature]
+                puts $channel [list set supply $supply]
+                puts $channel [list set transients $transients]
+                close $channel
+                file delete [file join $point result.tcl]
+                lappend points $point
+            }
+        }
+    }
+
+    # one tclsh a point, each running its ngspice at one thread
+    set ::env(OMP_NUM_THREADS) 1
+    set jobs [file join $folder jobs.txt]
+    set channel [open $jobs w]
+    puts $channel [join $points \n]
+    close $channel
+    catch {exec xargs -P $parallel -I POINT tclsh [info script] --point POINT < $jobs 2>@1} log
+    if {[string trim $log] ne ""} {
+        puts $log
+    }
+
+    set missing 0
+    set results {}
+    set summary [open [file join $folder summary.txt] w]
+    foreach point $points {
+        set path [file join $point result.tcl]
+        if {![file isfile $path]} {
+            puts stderr "no result for [file tail $point]"
+            incr missing
+            continue
+        }
+        source $path
+        puts $summary [list [file tail $point] $result]
+        lappend results [list [file tail $point] $result]
+    }
+    close $summary
+    if {$missing} {
+        return 1
+    }
+    set channel [open [file join $folder tables.md] w]
+    puts $channel [tables $results]
+    close $channel
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [loops::main $argv]
+}

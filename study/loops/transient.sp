@@ -1,0 +1,56 @@
+* -----------------------------------------------------------------------------
+* transient.sp : feed step or hold release of both loops
+* -----------------------------------------------------------------------------
+
+.include "@HEADER@"
+.include "@NETLIST@"
+.param iref   = @IREF@
+.option reltol=1e-5 vntol=1e-8
+
+* The default tolerance leaves the bulks about 1 mV off their operating
+* point, which is wider than the 1% band of a 20 mV step.
+
+* bench sources, as in the loop bench
+vdd     vdd     0  {vdd}
+vss     vss     0  0
+vddbb   vddbb   0  {vddbb}
+vssbb   vssbb   0  @VSSBB@
+vref    vref    0  {vdd/2}
+va1     a1      0  {vdd/2}
+va4     a4      0  {vdd/2}
+vpwr1   vdd     vpwr1  0
+vpwr4   vdd     vpwr4  0
+idp     dp      0  {64*iref}
+idn     0       dn {64*iref}
+ibp     ibp     0  {16*iref}
+ibn     ibn     0  {16*iref}
+
+* A step mode raises both feeds by 10% at once with EN high. A release
+* mode holds both bulks at zero bias and takes EN high at the edge.
+@MODE@
+
+* parts of portil_loops with a probe on each amplifier output
+xi      vbulkp vbulkn vdd vss vref dp dn a1 y1 vpwr1 a4 y4 vpwr4 portil_island
+xp      outp vbulkp dp ibp vref vdd vss vddbb portil_loop_p
+xn      outn vbulkn dn ibn vref vdd vss vddbb vssbb portil_loop_n
+xh      en vbulkp vbulkn vdd vss vddbb vssbb portil_hold
+vprobep outp    vbulkp 0
+vproben outn    vbulkn 0
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+set numdgt = 10
+tran @STEP@ @FINISH@ 0 @MAXSTEP@
+let ip = i(vprobep)
+let in = i(vproben)
+wrdata @OUTPUT@_tran.txt vbulkp vbulkn
+wrdata @OUTPUT@_current.txt ip in
+@FINAL@
+op
+echo "vbulkp vbulkn" > @OUTPUT@_final.txt
+echo "$&v(vbulkp) $&v(vbulkn)" >> @OUTPUT@_final.txt
+quit
+.endc
+.end

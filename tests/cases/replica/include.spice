@@ -1,0 +1,5 @@
+* -----------------------------------------------------------------------------
+* include.spice : netlist that holds the island only by an include
+* -----------------------------------------------------------------------------
+
+.include "netlist.spice"

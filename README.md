@@ -66,3 +66,22 @@ tclsh designs/abbg/programming.tcl designs/abbg/programming.tsv signoff/abbg.lim
 ```
 
 It fails on a missing or second line, a garbled field, a code outside 1 to 31, a code below 16 at 110 °C and an IREF outside its range. The choice of each line is given in "Loop Settling on the Extracted Island", section 2.
+
+## 6 Replica Loops
+
+The two replica loops exist at schematic level in `designs/abbg`: `portil_loops` holds the island, one `portil_loop_p` and one `portil_loop_n` (each an amplifier, an off reference array on the replica's bulk and the bulk capacitor) and `portil_hold`. The amplifiers `portil_ap` and `portil_an` are written by `designs/abbg/amplifier.sh`. None of these cells is laid out yet, so signoff holds their rows on the schematic.
+
+The pins of `portil_loops` are listed below.
+
+| Pin    | Direction | Use |
+|--------|-----------|-----|
+| VBULKP, VBULKN | output | island n-well and isolated p-well |
+| VDD, VSS, VDDBB, VSSBB | supply | 0.8 V, 0 V, 3.3 V, -2.5 V |
+| VREF   | input  | VDD/2 |
+| DP     | input  | P replica drain, sinks 64 x IREF |
+| DN     | input  | N replica drain, takes 64 x IREF |
+| IBP, IBN | input | amplifier bias, each sinks 16 x IREF at about VDDBB - 1 V |
+| EN     | input  | VDD logic; low holds VBULKP at VDD and VBULKN at VSS |
+| A1, Y1, VPWR1, A4, Y4, VPWR4 | load cells | inv_1 and inv_4 inputs, outputs and supplies |
+
+Two command benches run them in `signoff run`: `loops` (`benches/loops.tcl`, the operating point with ideal feeds and bias from the programming table) and `loop` (`benches/loop.tcl`, the loop gain of each loop broken at its bulk). Their figures and the study that covers all 27 points are in "Replica Loops at Transistor Level" (`study/loops/report.md`).
