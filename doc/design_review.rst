@@ -30,12 +30,12 @@ The findings of the first review are listed below, most serious first. The last 
      - The extracted bulks hold only 0.06 pF (VBULKN) and 0.14 pF (VBULKP). An amplifier that can slew 100 nA crosses at 470 kHz with a negative phase margin.
      - critical
      - A bulk capacitor of a few pF to VSS on each bulk, amplifiers of a few nS with a separate slew path.
-     - loop bench on the extracted top at tt 27 0.8 and ss 27 0.72, 60 degrees or more. Comes with the loop design and the top layout.
+     - loop bench (``benches/loop.tcl``) in ``signoff run``, rows ``loop_margin_*``: 60 degrees or more on both loops at the nine process and temperature points and three supplies, on the schematic. Each bulk carries 2.9 pF of MIM capacitor and the amplifiers a separate slew path ("Replica Loops at Transistor Level", sections 1 and 3, runs L1 and L2). On the extracted top it comes with the top layout.
    * - DR3
      - The settling budget does not close. Chain start-up, slew and linear settling add to 132 us, and the replica gmb/gds spreads 7 times across the window.
      - critical
      - k = 64, a 70 us design target split into start-up, slew and five time constants, amplifier gm that tracks the replica.
-     - startup bench at tt 27 0.8, tt 110 0.8 and ss 27 0.72, on the schematic with the loop design, then extracted with the top layout.
+     - loops study, section 5: 10% feed steps at all 27 points and releases from the hold at 0.8 V on the schematic (run L1). The startup bench at tt 27 0.8, tt 110 0.8 and ss 27 0.72 comes with the IREF chain, then extracted with the top layout.
    * - DR4
      - The DAC reference node, charged by IIN alone through every unit gate, takes 37 to 270 us to settle. Until the sinks conduct, a biased amplifier drives its bulk toward the wrong rail.
      - critical
@@ -50,12 +50,12 @@ The findings of the first review are listed below, most serious first. The last 
      - The first body range lay outside the range where the models are valid, and the window counted on it (17 points for 100 pA instead of 11).
      - major
      - Body range held to VBS +0.3 to -1.95 V (nfet_01v8) and -0.1 to +1.95 V (pfet_01v8_hvt) by clamps, window restated.
-     - window study on the extracted island ("IREF Window of the Extracted Island", sections 3 and 4). Every row has a range, and each end lies within 1% of the plan's, except the lower end of ss 27 °C (1.16 pA against the plan's rounded 1.2 pA).
+     - window study on the extracted island ("IREF Window of the Extracted Island", sections 3 and 4). Every row has a range, and each end lies within 1% of the plan's, except the lower end of ss 27 °C (1.16 pA against the plan's rounded 1.2 pA). The loops bench prints VBULKP and VBULKN at every point, and at the programmed IREF both lie within the body range at all 27 points (loops study, section 3). The clamps are not built (pending row ``portil:cell:bulk_clamp``).
    * - DR7
      - At 0.35 V of PMOS forward bias (ss 27 °C 0.72 V) the source junction passes 40 pA beside 100 pA of channel current, which the loop does not see.
      - major
      - Forward bias limited to 0.1 V by the valid range, window computed from drain current.
-     - window study, section 6: at ss 27 °C 0.88 V, with VBULKP 84 mV below VDD, the inv_1 supply current is within 0.1% of its channel current. The op bench at ss 27 0.72 printing I(VPWR1) and the share comes with the loop design.
+     - window study, section 6: at ss 27 °C 0.88 V, with VBULKP 84 mV below VDD, the inv_1 supply current is within 0.1% of its channel current. The loops bench prints the inv_1 supply current against IREF and the source junction's share of it at every point (loops study, section 3). The op bench does the same on the whole generator with the IREF chain.
    * - DR8
      - The P feed passes one more mirror than the N feed and is 3.4% high at ss 110 °C 0.88 V, which alone moves the inv_1 output by 11.6 mV.
      - major
@@ -65,7 +65,7 @@ The findings of the first review are listed below, most serious first. The last 
      - At 110 °C the PMOS source junction carries 9 to 11% of the channel current, so the inv_1 supply current reads low against the drain current the loop regulates.
      - major
      - Servo the current that the row measures, or budget the term with a number.
-     - window study, section 6: on the extracted island the source share at tt and ss 110 °C is 4.0%, and with the replica's drain leakage the inv_1 supply current reads 7.7% below IREF at 100 pA (5.7% for inv_4). The op bench printing the replica and inv_1 currents comes with the loop design.
+     - window study, section 6: on the extracted island the source share at tt and ss 110 °C is 4.0%, and with the replica's drain leakage the inv_1 supply current reads 7.7% below IREF at 100 pA (5.7% for inv_4). At the programmed 494 pA the loops bench on the extracted island (run L2) reads the inv_1 current 0.44 to 0.54% above IREF at tt 110 °C and 0.06 to 0.08% below at ss 110 °C, with a source share of 0.78%.
    * - DR10
      - VBULKN can end near 0 V, where a band of 1% of its final value vanishes and no response settles.
      - major
@@ -110,12 +110,12 @@ A second review of the plan worked three cases from the plan and the specificati
      - At tt 27 °C 0.72 V the window ends at 85 pA, so 100 pA is out of reach, and each tt room row spans all three supplies.
      - major
      - Holds. The common window at 0.72 V is 0.43 to 85.3 pA. At 27 °C any IREF from 7.7 to 68 pA holds at 0.72, 0.8 and 0.88 V with the 1.25 margin. Rule for the window study: IREF is chosen for each temperature by whole rows met, not by points counted.
-     - the IREF programming table of the generator, one line for each process corner and temperature within the row ranges of the window study ("Loop Settling on the Extracted Island", section 2), and the table reader's 25 tests, which fail on a missing line or an IREF outside its range. Whole rows met at the programmed IREF come with the op bench in the IREF chain.
+     - the IREF programming table of the generator, one line for each process corner and temperature within the row ranges of the window study ("Loop Settling on the Extracted Island", section 2), and the table reader's 25 tests, which fail on a missing line or an IREF outside its range. At the programmed IREF the loops alone, with ideal feeds, meet the output and current limits at all three supplies of 8 of 9 rows on the extracted island and 7 of 9 on the schematic ("Replica Loops at Transistor Level", section 3, runs L2 and L1). Whole rows on the generator come with the op bench in the IREF chain.
    * - 3
      - An amplifier of 5 nS into 3 pF is too slow for 100 us, and raising its gm meets the drain pole before 60 degrees of phase margin and the settling time can both be met.
      - major
      - Does not hold at tt 27 °C 0.8 V with k = 64. The extracted P array gives gmb/gds of 3.88, a drain pole of 25.5 kHz and a crossover of 0.94 kHz at 5 nS. A gm of 66 nS crosses at 11.4 kHz (five time constants in 70 us) with 62.7 degrees, and a 2.08 MOhm zero resistor raises that to 84.6 degrees. Across the window, with gm and the zero resistor tracking IREF, the settle study held 60 degrees at all 27 points and both loops in three forms (run S7, "Loop Settling on the Extracted Island", section 5). gmb/gds spreads from 0.70 to 7.7 over the 54 loops, and the lowest is at 0.88 V in every row.
-     - settle study, run S7, with ideal transconductors. Pending row ``portil:review:loop_compensation`` stays until the loop bench shows the same with the transistor-level amplifiers.
+     - settle study, run S7, with ideal transconductors; then the loop bench and the loops study with the transistor-level amplifiers ("Replica Loops at Transistor Level", section 5): the margin at the highest gmb/gds of each row (0.72 V) is 63 degrees or more on the extracted island, and the 10% step at the lowest (0.88 V) settles 2 to 13 times more slowly than the settle study's form b. Pending rows ``portil:review:loop_compensation`` and ``portil:review:p_loop_speed`` hold what is open.
 
 4 Review of the Revised Plan
 ============================
@@ -140,7 +140,7 @@ The plan was revised when the window study showed that IREF must be programmed f
      - The drain pole scales with IREF over six decades, so a fixed compensation either settles too slowly at the top of ss 27 °C or keeps only about 9 degrees at tt -20 °C.
      - critical
      - gm and the zero resistor biased from copies of IREF, and 60 degrees a project row at all nine process and temperature points at the programmed IREF.
-     - settle study, sections 5 and 7: with gm = g x 64 x IREF and R = r / (64 x IREF), forms a, b and c keep 60.5, 62.1 and 60.1 degrees or more at all 27 points and both loops at the programmed IREF. The loop bench in signoff, with the transistor-level amplifiers, comes with the loops (pending row ``portil:goal:loop_phase_margin``).
+     - settle study, sections 5 and 7: with gm = g x 64 x IREF and R = r / (64 x IREF), forms a, b and c keep 60.5, 62.1 and 60.1 degrees or more at all 27 points and both loops at the programmed IREF. With the transistor-level amplifiers, whose gm and zero resistor are copies of IREF, the loop bench holds 60 degrees on both loops in ``signoff run`` (rows ``loop_margin_*``, on the schematic) at every point but ss -20 °C, where the P loop does not regulate on the schematic (pending). The loops study gives both loops at all 27 points: 24 of 27 keep 60 degrees on the schematic (run L1) and all 27 on the extracted island (run L2), sections 3 and 4.
    * - DR16
      - The device-voltage check as first planned fails a good design, because at ff 110 °C the N replicas see about 2.3 V from drain and gate to body.
      - major

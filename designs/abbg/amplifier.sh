@@ -10,7 +10,14 @@ PU="sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2"
 NU="sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2"
 side=$1
 case $side in p|n) ;; *) echo "usage: amplifier.sh p|n" >&2; exit 2;; esac
-if [ $side = p ]; then LOW=VSS; name=portil_ap; ports="BULK IN REF ZERO IB VREF VSS VDDBB"; gd=10; cond=1.6; else LOW=VSSBB; name=portil_an; ports="BULK IN REF ZERO IB VREF VDD VSS VDDBB VSSBB"; gd=5; cond=3.2; fi
+# The P loop's reference array sees the island's DP wiring only in part, and
+# on the extracted island its loop keeps 60 degrees only with a quarter of
+# the N side's gm and three times its zero resistor.
+if [ $side = p ]; then
+  LOW=VSS; name=portil_ap; ports="BULK IN REF ZERO IB VREF VSS VDDBB"; gd=10; cond=1.6; tail=1; zero=3
+else
+  LOW=VSSBB; name=portil_an; ports="BULK IN REF ZERO IB VREF VDD VSS VDDBB VSSBB"; gd=5; cond=3.2; tail=4; zero=10
+fi
 NL="sky130_fd_pr__nfet_g5v0d10v5"
 PL="sky130_fd_pr__pfet_g5v0d10v5"
 cat <<X
@@ -41,9 +48,9 @@ X
 fi
 echo ".subckt $name $ports"
 echo
-echo "* bias and tail, 4 x 16 IREF"
+echo "* bias and tail, $tail x 16 IREF"
 rep BD 1 "IB IB VDDBB VDDBB $PU"
-rep T 4 "TAIL IB VDDBB VDDBB $PU"
+rep T $tail "TAIL IB VDDBB VDDBB $PU"
 cat <<X
 
 * cascode gates, each a long diode at 16 IREF, so that every mirror device
@@ -103,11 +110,11 @@ cat <<X
 XSU     BULK X VDDBB VDDBB $PL w=0.42 l=10
 XSD     BULK Y $LOW $LOW $NL w=0.42 l=10
 
-* zero resistor from ZERO to VSS, linear conductance 160 IREF / UT
+* zero resistor from ZERO to VSS, linear conductance $((16 * zero)) IREF / UT
 X
 rep RB 1 "RG IB VDDBB VDDBB $PU"
 rep RD 1 "RG RG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1"
-rep R 10 "ZERO RG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1"
+rep R $zero "ZERO RG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1"
 cat <<X
 
 * ZERO clamps, so that the capacitor recharges past the resistor's linear range

@@ -175,7 +175,14 @@ proc loops::point {folder} {
     set output [replica::deck loop $corner $iref]
     set slowest {}
     foreach loop {p n} {
-        lassign [replica::margin [ngspice::read_table ${output}_$loop.txt [dict get $replica::columns loop] 10]] fc pm
+        set rows [ngspice::read_table ${output}_$loop.txt [dict get $replica::columns loop] 10]
+        try {
+            lassign [replica::margin $rows] fc pm
+        } trap {SETTLE CROSSOVER} {} {
+            dict set result ${loop}_crossover_hz "no single crossing"
+            dict set result ${loop}_margin_deg "no single crossing"
+            continue
+        }
         dict set result ${loop}_crossover_hz $fc
         dict set result ${loop}_margin_deg $pm
         set time [settle::linear_time $fc]
@@ -183,7 +190,13 @@ proc loops::point {folder} {
             set slowest $time
         }
     }
+    if {$slowest eq ""} {
+        set slowest $longest
+    }
     dict set result linear_us [expr {1e6 * $slowest}]
+    set channel [open [file join $folder result.tcl] w]
+    puts $channel [list set result $result]
+    close $channel
 
     # feed step at every point; release from the hold at 0.8 V only
     set finish [expr {min($longest, max($shortest, $linear * $slowest))}]
@@ -200,10 +213,10 @@ proc loops::point {folder} {
         dict set result ${mode}_n_us [expr {$settle_n eq "unsettled" ? "unsettled" : 1e6 * $settle_n}]
         dict set result ${mode}_peak_p_na [expr {1e9 * $peak_p}]
         dict set result ${mode}_peak_n_na [expr {1e9 * $peak_n}]
+        set channel [open [file join $folder result.tcl] w]
+        puts $channel [list set result $result]
+        close $channel
     }
-    set channel [open [file join $folder result.tcl] w]
-    puts $channel [list set result $result]
-    close $channel
 }
 
 # =============================================================================
@@ -227,7 +240,9 @@ proc loops::tables {results} {
     set met 0
     foreach entry $results {
         lassign $entry point figures
-        set missed [misses $figures]
+        if {[catch {misses $figures} missed]} {
+            set missed [list $missed]
+        }
         if {![llength $missed]} {
             incr met
         }
