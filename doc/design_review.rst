@@ -5,7 +5,7 @@ ABBG Design Review
 1 Method
 ========
 
-The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, and the review of the revised plan in section 4.
+The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, the review of the revised plan in section 4, and the review of the loops at transistor level in section 5.
 
 2 First Review
 ==============
@@ -156,3 +156,58 @@ The plan was revised when the window study showed that IREF must be programmed f
      - critical
      - Bound stated in the plan, the cold tt and ss settle rows expected unmet, and the attempts named.
      - settle study, section 4: pole and zero of both loops at every row on the extracted island, with a comparison against the plan's schematic run. Sections 5, 7 and 8 give the three forms against them and record the first attempt at the cold and ss 27 °C settle rows.
+
+5 Review of the Loops at Transistor Level
+=========================================
+
+The loops moved to form b of the settle study (a matched off array on each amplifier's reference input), with pseudo-resistors biased from IREF, a comparator-switched slew path and an enable, and without output clamps. That revision was reviewed in the same way by one independent review, which was given the requirements, the plan and a one-page description of the revision, and not the netlists. It ran its own ngspice decks on the kit models with behavioural amplifiers and did not run signoff. Its findings are listed below with what was done here, and the run of "Replica Loops at Transistor Level" (runs L1 and L2) or the pending row that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - DR19
+     - Released from the hold at tt 27 °C 0.8 and 0.88 V, the slew path drives VBULKN to -2.49 V, past the body range, and an off thick PMOS on VBULKN then sees 5.8 V from gate to drain.
+     - critical
+     - Holds for the design as built. The release runs of L1 reach -2.50 V on VBULKN and 3.30 V on VBULKP at tt and ss 27 °C 0.8 V. The clamps to the body range are not built.
+     - pending row ``portil:cell:bulk_clamp``; loops study, section 7.
+   * - DR20
+     - At the low end of the ss and tt 110 °C ranges (63 to 266 pA) the P reference array leaks more than its pseudo-resistor carries, so DPREF and DP go to VDD and the output error reaches +439 mV.
+     - major
+     - Does not touch the programmed 494 pA, where L1 and L2 meet the output row at ss and tt 110 °C, but it raises the usable lower end of those rows. The same mechanism makes the schematic's ss -20 °C row miss.
+     - loops study, sections 3 and 4; pending rows ``abbg:spec:loops_*_ss_cold/schematic``.
+   * - DR21
+     - The P bulk overshoots to 2.2 V at ff -20 °C and ss 27 °C after release, DPREF is pushed to 0.9 V and recovers only at 1.6 x IREF, and the bulks stay outside 1% for about 1 ms.
+     - major
+     - Holds in kind: L1's release at ss 27 °C 0.8 V takes 4.5 ms for VBULKP and leaves VBULKN unsettled. The preset of each bulk and a short of DPREF and DNREF to VREF while slewing are candidates for the second attempt at these rows.
+     - loops study, section 7; the startup bench with the IREF chain.
+   * - DR22
+     - A bias diode at 16 x IREF with its source at VREF has its gate at 0.62 to 1.04 V, which a pfet_01v8 copy on VDD cannot feed at 0.72 V.
+     - major
+     - Does not hold for the design as built: every bias diode is fed from a thick PMOS copy on VDDBB inside the amplifier, and the amplifiers take one 16 x IREF sink each.
+     - ``designs/abbg/portil_ap.spice`` and ``portil_an.spice``; loops bench at all 27 points.
+   * - DR23
+     - At code 0, or with IIN absent and EN high, every amplifier bias is zero, so nothing sets either bulk.
+     - major
+     - Holds. The enable must fall whenever IREF is absent, which belongs to the start-up circuit.
+     - comes with the start-up circuit and the device-voltage check's code sequence 0, 16, 31, 0 in the IREF chain.
+   * - DR24
+     - At the -20 °C rows the default abstol of 1 pA and the gmin of 1e-15 S (about 0.8 fA a P off unit) are near the reference pseudo-resistors' 1.6 and 3.2 x IREF, so the simulated DPREF and DNREF offsets carry a tolerance term.
+     - major
+     - Not run here. gmin stays at the plan's 1e-15 in every bench. A rerun of the cold rows at a tighter abstol is open.
+     - pending row ``portil:review:cold_tolerance``.
+   * - DR25
+     - A cross-coupled level shifter with a 2/0.5 um thick nfet input cannot flip against a 0.42/4 um thick pfet at ss -20 °C 0.72 V.
+     - minor
+     - Not shown for the sizes built (50/0.5 um inputs against 0.42/20 um loads). The hold was released only at 0.8 V and not at ss -20 °C 0.72 V.
+     - pending row ``portil:review:hold_cold``.
+   * - DR26
+     - A lower plate node shared by both bulk capacitors would couple the slew of one bulk into the other.
+     - minor
+     - Does not hold: each loop has its own lower plate node and pseudo-resistor.
+     - ``designs/abbg/portil_loop_p.spice`` and ``portil_loop_n.spice``.

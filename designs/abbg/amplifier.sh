@@ -43,7 +43,8 @@ cat <<'X'
 * isolated p-well in layout). Cascodes with their gates at VSS keep each
 * slew switch gate within 3.5 V of its source. The pull-up path crosses from
 * VSSBB to VDDBB through two cascodes, because across one the 5 V drop
-* raises impact ionisation that adds about 13% to that path at 27 C.
+* raises impact ionisation, which added about 13% to that path at 27 C in
+* simulation.
 X
 fi
 echo ".subckt $name $ports"

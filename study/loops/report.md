@@ -14,7 +14,7 @@ The cells are listed below. All are SPICE schematics in `designs/abbg` with kit 
 | `portil_ap`, `portil_an` | thick-oxide amplifiers, written by `designs/abbg/amplifier.sh` |
 | `portil_hold` | the enable: bulks held at zero bias while EN is low |
 
-The amplifiers are symmetric OTAs in g5v0d10v5 devices. The PMOS input pair takes its tail from VDDBB, and its currents are mirrored with a gain of 2 to the output through low-voltage cascoded mirrors, whose cascode gates come from long diodes at 16 x IREF. Without the cascodes the PMOS mirror's output conductance put a 13 to 30 mV systematic offset on the N loop. AN's NMOS devices have their sources and bodies at VSSBB, and its pull-up path crosses to VDDBB through two cascodes, because across one cascode 5 V of drain voltage raised impact ionisation that added 13% to that path at 27 °C. The sizes that differ between the two amplifiers are listed below.
+The amplifiers are symmetric OTAs in g5v0d10v5 devices. The PMOS input pair takes its tail from VDDBB, and its currents are mirrored with a gain of 2 to the output through low-voltage cascoded mirrors, whose cascode gates come from long diodes at 16 x IREF. In development runs that are not kept, the PMOS mirror's output conductance put a systematic offset of more than 10 mV on the N loop without the cascodes. AN's NMOS devices have their sources and bodies at VSSBB, and its pull-up path crosses to VDDBB through two cascodes, because across one cascode 5 V of drain voltage raised impact ionisation that added about 13% to that path at 27 °C in a development run that is not kept. The sizes that differ between the two amplifiers are listed below.
 
 | Item | AP | AN |
 |------|----|----|
@@ -148,7 +148,7 @@ This section closes case 3 of the second plan review. In the settle study's AC r
 | ff 27 | 105.2 | 98.9 | 98.3 | 80.1 | 47.8 | 10.9 | 8.87 | 4.79 |
 | ff 110 | 100.6 | 100.5 | 97.7 | 88.9 | 16.9 | 5.6 | 2.04 | 1.72 |
 
-The transistor-level loops hold their margin where the settle study held 62 degrees and more, and they settle 2 to 13 times more slowly. Three things account for it. The amplifiers' gm is lower than form b's 68 x 64 x IREF: AN's is about 28 x 64 x IREF and AP's a quarter of that. The zero resistor is a pseudo-resistor with a linear range of a few UT, so a step of tens of millivolts charges the capacitor through it at a limited current. The amplifiers add their own poles. At tt 27 °C the P loop's step grew from 43 to 51 us with AP at AN's sizes to 176 to 211 us with the present AP, which was the price of 60 degrees on the extracted island at ss 27 and 110 °C (runs E0 and E1). In L2 the reference arrays are extracted on their own, without the replica's DP wiring (27.2 fF, 4.4 fF of it to VBULKP), so part of the feed-forward is not cancelled there, and a reference array drawn inside the island beside the replica may allow AP's gm back. That is open in `signoff/pending` as `portil:review:p_loop_speed`.
+On the extracted island the transistor-level loops keep 63 degrees or more at the highest gmb/gds of every row, as the settle study's form b kept 62, and they settle 2 to 13 times more slowly. Three things account for it. The amplifiers' gm is lower than form b's 68 x 64 x IREF: AN's is about 28 x 64 x IREF and AP's a quarter of that. The zero resistor is a pseudo-resistor with a linear range of a few UT, so a step of tens of millivolts charges the capacitor through it at a limited current. The amplifiers add their own poles. At tt 27 °C the P loop's step grew from 43 to 51 us with AP at AN's sizes to 176 to 211 us with the present AP, which was the price of 60 degrees on the extracted island at ss 27 and 110 °C (runs E0 and E1). In L2 the reference arrays are extracted on their own, without the replica's DP wiring (27.2 fF, 4.4 fF of it to VBULKP), so part of the feed-forward is not cancelled there, and a reference array drawn inside the island beside the replica may allow AP's gm back. That is open in `signoff/pending` as `portil:review:p_loop_speed`.
 
 ## 6 Checks of the Figures
 
@@ -169,7 +169,7 @@ At 0.8 V of each row, EN was taken high at 1% of the run with both bulks held at
 | ff 27 | 101.0 | 26.8 | 3555 | 2541 |
 | ff 110 | 2.19 | 4.23 | 3038 | 2107 |
 
-The slew path gives 1.3 to 3.6 uA, well above the 100 nA asked of it, and carries each bulk most of the way within microseconds. The release time is then set by the linear loop and by the zero resistor's limited current into the capacitor. The rows at -20 °C were not released, and ss 27 °C's N bulk had not settled at the end of its 18 ms run. These are not the specification's settle figure, which the startup bench measures on the whole generator from power-up, but they show that the loops alone, released from zero bias with ideal feeds, meet 100 us only at ff 110 °C.
+The slew path gives 1.3 to 3.6 uA, well above the 100 nA asked of it, and carries each bulk most of the way within microseconds. With no clamp it also overshoots past the body range: VBULKP reaches 3.30 V and VBULKN -2.50 V at tt and ss 27 °C, and VBULKN -1.66 V at tt 110 °C, so the clamps are needed before the start-up design (DR19). The release time is then set by the linear loop and by the zero resistor's limited current into the capacitor. The rows at -20 °C were not released, and ss 27 °C's N bulk had not settled at the end of its 18 ms run. These are not the specification's settle figure, which the startup bench measures on the whole generator from power-up, but they show that the loops alone, released from zero bias with ideal feeds, meet 100 us only at ff 110 °C.
 
 ## 8 Not Covered
 
