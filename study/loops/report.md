@@ -52,7 +52,7 @@ In CI, `signoff run` runs both benches on the schematic at the nine process and 
 
 ## 3 Figures at the 27 Points
 
-The operating point and the loop gain of both loops at every point are listed below, first on the schematic island (run L1) and then on the extracted island (run L2). Each table is the `tables.md` that the driver wrote for its run, with the misses named against the specification's limits (10 mV, 10% and 15%) and the project's 60 degrees. The supply currents are those of the loops alone: VDD without the load cells, and VDDBB and VSSBB each on its own, so the current from VDDBB into VSSBB appears in both. The junction column is the inv_1 PMOS source junction's share of the inv_1 supply current (DR7, DR9).
+The operating point and the loop gain of both loops at every point are listed below, first on the schematic island (run L1) and then on the extracted island (run L2). Each table is the `tables.md` that the driver writes for its run (for L1 by its `--tables` mode from the 27 points' results, with the two misses at ss -20 °C 0.8 and 0.88 V given in words), naming the misses against the specification's limits (10 mV, 10% and 15%) and the project's 60 degrees. The supply currents are those of the loops alone: VDD without the load cells, and VDDBB and VSSBB each on its own, so the current from VDDBB into VSSBB appears in both. The junction column is the inv_1 PMOS source junction's share of the inv_1 supply current (DR7, DR9).
 
 | Point | Vout error (mV) | inv_1 (%) | inv_4 (%) | VDD (uA) | VDDBB (uA) | VSSBB (uA) | VBULKP (V) | VBULKN (V) | Junction (%) | P fc (Hz) | P pm | N fc (Hz) | N pm | Misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
