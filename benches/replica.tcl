@@ -90,17 +90,7 @@ proc replica::included {netlist} {
 
 # Device path and VPWR-side junction of the inv_1 PMOS under xloops.xi
 proc replica::probe {netlist} {
-    set circuits [run::subcircuits [included $netlist]]
-    if {![dict exists $circuits portil_island]} {
-        error "replica::probe: no subcircuit portil_island in $netlist"
-    }
-    set ports [lindex [dict get $circuits portil_island] 0]
-    set found {}
-    run::walk $circuits portil_island [lmap port $ports {list $port $port}] xloops.xi found
-    if {[llength $found] != 1} {
-        error "replica::probe: expected one pfet_01v8_hvt between VPWR1 and Y1, found [llength $found]"
-    }
-    lassign [lindex $found 0] path junction
+    lassign [run::probe [included $netlist] xloops.xi] path junction
     list @$path $junction
 }
 
@@ -166,7 +156,8 @@ proc replica::deck {name corner iref} {
     set folder [dict get $corner folder]
     set output [file join $folder $name]
     set values [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
-        @IREF@ [format %.6e $iref] @VSSBB@ $vssbb @OUTPUT@ $output]
+        @IREF@ [format %.6e $iref] @VSSBB@ $vssbb @SOURCES@ [file join $here sources.sp] \
+        @OUTPUT@ $output]
     if {$name eq "loops"} {
         lassign [probe [dict get $corner netlist]] path junction
         lappend values @PROBE@ $path @JUNCTION@ $junction

@@ -98,7 +98,7 @@ test replica-probe-include-missing {an included file that is not there fails} -b
 
 test replica-probe-island {a netlist without the island fails} -body {
     list [catch {replica::probe [file join $replica_cases header.spice]} message] $message
-} -match glob -result {1 {replica::probe: no subcircuit portil_island in *header.spice}}
+} -match glob -result {1 {run::probe: no subcircuit portil_island in *header.spice}}
 
 # =============================================================================
 # Loops figures

@@ -4,6 +4,8 @@
 # usage: tclsh study/loops/run.tcl FOLDER ISLAND PREP NREP [--no-transients]
 #        ISLAND, PREP and NREP are the netlists of portil_island, portil_prep
 #        and portil_nrep, schematic or extracted.
+#        tclsh study/loops/run.tcl --voltage POINT_FOLDER
+#        tclsh study/loops/run.tcl --tables FOLDER
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches replica.tcl]
 
@@ -75,6 +77,26 @@ proc loops::combine {current voltage} {
     return $found
 }
 
+# Crossover and margin of the P loop at the point in FOLDER by the loop
+# bench's test current, and by that combined with a test voltage
+proc loops::voltage {folder} {
+    variable here
+    source [file join $folder point.tcl]
+    set corner [dict create process $process temperature $temperature vdd $supply vddbb 3.3 \
+        header [file join $folder header.spice] netlist [file join $folder netlist.spice] folder $folder]
+    set iref [replica::iref $corner]
+    set output [file join $folder voltage]
+    ngspice::fill [file join $here voltage.sp] $output.sp [list \
+        @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
+        @IREF@ [format %.6e $iref] @VSSBB@ $replica::vssbb @SOURCES@ [file join $replica::here sources.sp] \
+        @OUTPUT@ $output]
+    ngspice::batch [list $output.sp] 1
+    set columns [dict get $replica::columns loop]
+    set current [ngspice::read_table [file join $folder loop_p.txt] $columns 10]
+    set voltage [ngspice::read_table ${output}_p.txt $columns 10]
+    list [replica::margin $current] [replica::margin [combine $current $voltage]]
+}
+
 # =============================================================================
 # One point
 # =============================================================================
@@ -132,7 +154,8 @@ proc loops::transient {corner iref mode finish} {
     set deck [file join $folder $mode.sp]
     ngspice::fill [file join $here transient.sp] $deck [list \
         @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
-        @IREF@ [format %.6e $iref] @VSSBB@ $replica::vssbb @MODE@ $source @FINAL@ $final \
+        @IREF@ [format %.6e $iref] @VSSBB@ $replica::vssbb @SOURCES@ [file join $replica::here sources.sp] \
+        @MODE@ $source @FINAL@ $final \
         @STEP@ [format %.4e [expr {$finish / 4000.0}]] @FINISH@ [format %.4e $finish] \
         @MAXSTEP@ [format %.4e [expr {$finish / 1000.0}]] @OUTPUT@ $output]
     ngspice::batch [list $deck] 1
@@ -292,6 +315,15 @@ proc loops::main {arguments} {
             puts stderr "[lindex $arguments 1]: $message"
             return 1
         }
+        return 0
+    }
+    if {[lindex $arguments 0] eq "--voltage"} {
+        if {[catch {voltage [file normalize [lindex $arguments 1]]} found]} {
+            puts stderr $found
+            return 1
+        }
+        lassign $found current combined
+        puts [format "current: %.6g Hz %.2f degrees; combined: %.6g Hz %.2f degrees" {*}$current {*}$combined]
         return 0
     }
     if {[lindex $arguments 0] eq "--tables"} {

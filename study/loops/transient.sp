@@ -5,25 +5,14 @@
 .include "@HEADER@"
 .include "@NETLIST@"
 .param iref   = @IREF@
+.param vssbb  = @VSSBB@
 .option reltol=1e-5 vntol=1e-8
 
 * The default tolerance leaves the bulks about 1 mV off their operating
 * point, which is wider than the 1% band of a 20 mV step.
 
-* bench sources, as in the loop bench
-vdd     vdd     0  {vdd}
-vss     vss     0  0
-vddbb   vddbb   0  {vddbb}
-vssbb   vssbb   0  @VSSBB@
-vref    vref    0  {vdd/2}
-va1     a1      0  {vdd/2}
-va4     a4      0  {vdd/2}
-vpwr1   vdd     vpwr1  0
-vpwr4   vdd     vpwr4  0
-idp     dp      0  {64*iref}
-idn     0       dn {64*iref}
-ibp     ibp     0  {16*iref}
-ibn     ibn     0  {16*iref}
+* ideal bench sources
+.include "@SOURCES@"
 
 * A step mode raises both feeds by 10% at once with EN high. A release
 * mode holds both bulks at zero bias and takes EN high at the edge.

@@ -4,23 +4,12 @@
 
 .include "@HEADER@"
 .include "@NETLIST@"
-.param iref = @IREF@
+.param iref  = @IREF@
+.param vssbb = @VSSBB@
 
-* Ideal bench sources as in the loops bench.
-vdd     vdd     0  {vdd}
-vss     vss     0  0
-vddbb   vddbb   0  {vddbb}
-vssbb   vssbb   0  @VSSBB@
-vref    vref    0  {vdd/2}
+* ideal bench sources
+.include "@SOURCES@"
 ven     en      0  {vdd}
-va1     a1      0  {vdd/2}
-va4     a4      0  {vdd/2}
-vpwr1   vdd     vpwr1  0
-vpwr4   vdd     vpwr4  0
-idp     dp      0  {64*iref}
-idn     0       dn {64*iref}
-ibp     ibp     0  {16*iref}
-ibn     ibn     0  {16*iref}
 
 * The loop bench's harness with a test voltage in series between the P
 * amplifier's output and its bulk. Its return ratio and the loop bench's

@@ -54,16 +54,16 @@ proc run::subcircuits {files} {
 }
 
 # Finds the pfet_01v8_hvt between VPWR1 and Y1 under portil_island and
-# returns {path junction}: its ngspice device path below xisland and the
-# junction parameter (ibd or ibs) on its VPWR1 side.
-proc run::probe {files} {
+# returns {path junction}: its ngspice device path below the island's
+# instance PATH and the junction parameter (ibd or ibs) on its VPWR1 side.
+proc run::probe {files {path xisland}} {
     set circuits [subcircuits $files]
     if {![dict exists $circuits portil_island]} {
         error "run::probe: no subcircuit portil_island in $files"
     }
     set ports [lindex [dict get $circuits portil_island] 0]
     set found {}
-    walk $circuits portil_island [lmap port $ports {list $port $port}] xisland found
+    walk $circuits portil_island [lmap port $ports {list $port $port}] $path found
     if {[llength $found] != 1} {
         error "run::probe: expected one pfet_01v8_hvt between VPWR1 and Y1, found [llength $found]"
     }

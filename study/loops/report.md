@@ -42,7 +42,7 @@ The runs of this report are listed below. Each was made on 2026-12-22 with ngspi
 | L2 | extracted `portil_island`, `portil_prep`, `portil_nrep` of the layouts built from this commit | loops and loop benches at 27 points |
 | V1 | L1's tt 27 °C 0.8 V point | the P loop gain by a test voltage in series at the bulk, combined with L1's test current |
 
-The commands were `make`, then `tclsh study/loops/run.tcl build/loops/l1 designs/abbg/portil_island.spice designs/abbg/portil_prep.spice designs/abbg/portil_nrep.spice` for L1, and `tclsh study/loops/run.tcl build/loops/l2 build/extracted/portil_island.spice build/extracted/portil_prep.spice build/extracted/portil_nrep.spice --no-transients` for L2. The driver (`run.tcl`) runs the two benches' own code (`benches/replica.tcl`) at each point and writes `summary.txt` and `tables.md` into the run folder, which are not committed. In L2 the off reference arrays are the extracted `portil_prep` and `portil_nrep` on their own, because the island's layout does not hold them yet, and the amplifiers, capacitors and hold are schematics.
+The commands were `make`, then `tclsh study/loops/run.tcl build/loops/l1 designs/abbg/portil_island.spice designs/abbg/portil_prep.spice designs/abbg/portil_nrep.spice` for L1, and `tclsh study/loops/run.tcl build/loops/l2 build/extracted/portil_island.spice build/extracted/portil_prep.spice build/extracted/portil_nrep.spice --no-transients` for L2. V1 is `tclsh study/loops/run.tcl --voltage build/loops/l1/tt_27_0.8`. The driver (`run.tcl`) runs the two benches' own code (`benches/replica.tcl`) at each point and writes `summary.txt` and `tables.md` into the run folder, which are not committed. In L2 the off reference arrays are the extracted `portil_prep` and `portil_nrep` on their own, because the island's layout does not hold them yet, and the amplifiers, capacitors and hold are schematics.
 
 In L1 every step run was limited to 40 linear estimates or 50 ms, whichever is shorter, because at 50 ms a bulk misses the 100 us of the settle rows by 500 times. The steps at tt -20 °C 0.8 and 0.88 V and ff -20 °C 0.8 V were stopped after 20 minutes of simulation, and those points and ss -20 °C 0.8 and 0.88 V were then run again through the same driver without transients, so those five points have bench figures and no step or release.
 
