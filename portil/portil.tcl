@@ -5,23 +5,51 @@
 namespace eval portil {
     package provide portil 0.1
 
-    namespace export row guard_ring dnw_island island_inside place track leaf_size
+    namespace export row abba mirror guard_ring dnw_island island_inside place track leaf_size pins tiles
 
     variable leaf_dir [file join [file dirname [file normalize [info script]]] leaf]
 
     # unit leaf and its end dummy
     variable dummy_of {
-        portil_nunit portil_ndummy
-        portil_punit portil_pdummy
+        portil_nunit      portil_ndummy
+        portil_punit      portil_pdummy
+        portil_dacunit    portil_dacdummy
+        portil_thicknunit portil_thickndummy
+        portil_thickpunit portil_thickpdummy
     }
 
-    # rail centres of each leaf, nm from its origin
+    # rail and pad centres of each leaf, nm from its origin
     variable tracks {
-        portil_nunit  {S 220 D 1390 G 1830}
-        portil_ndummy {B 1830}
-        portil_punit  {S 220 D 1740 G 2180}
-        portil_pdummy {B 2180}
+        portil_nunit       {S 220 D 1390 G 1830}
+        portil_ndummy      {B 1830}
+        portil_punit       {S 220 D 1740 G 2180}
+        portil_pdummy      {B 2180}
+        portil_dacunit     {S 220 D 1450 G 2050}
+        portil_dacdummy    {S 220}
+        portil_thicknunit  {S 220 D 1950 G 2550}
+        portil_thickndummy {S 220}
+        portil_thickpunit  {S 220 D 2950 G 3550}
+        portil_thickpdummy {S 220}
     }
+
+    # Units whose drain and gate are pads inside the tile, so that each
+    # can be strapped on its own; their dummies carry the source rail.
+    variable padded {portil_dacunit portil_thicknunit portil_thickpunit}
+
+    # metal 2 straps over a tile, nm; a via on a pad stays 30 nm inside
+    # the pad's end, which is 70 nm inside the tile
+    variable strap_first  230
+    variable strap_pitch  400
+    variable strap_width  260
+    variable strap_end    160
+
+    # buses beyond the tiles: room for a guard ring first, nm
+    variable bus_room   1300
+    variable bus_width  300
+    variable bus_pitch  600
+
+    # tiles and pin boxes of built structures, by cell
+    variable structures {}
 
     # ring section, nm
     variable grid_nm        5
@@ -29,6 +57,7 @@ namespace eval portil {
     variable ring_cut_inset 120
     variable ring_cut_gap   200
     variable ring_well      180
+    variable ring_well_thick 330
     variable ring_box_min   350
 
     # deep n-well island, nm from the deep n-well edge
@@ -216,6 +245,347 @@ proc portil::row {cell count} {
 }
 
 # =============================================================================
+# Paired structures: ABBA pairs and mirror arrays
+# =============================================================================
+
+# Place CELL at X Y (nm) under instance name ID.
+proc portil::place_named {cell id x y} {
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $id
+}
+
+# Unit leaf, its dummy and its tile (nm) for a paired structure
+proc portil::padded_leaf {procedure argument cell} {
+    variable padded
+    variable dummy_of
+    if {$cell ni $padded} {
+        fail $procedure $argument "names no unit leaf with drain and gate pads: \"$cell\" (known: $padded)"
+    }
+    set dummy [dict get $dummy_of $cell]
+    set unit_box  [leaf_box [leaf_file $procedure $argument $cell]]
+    set dummy_box [leaf_box [leaf_file $procedure $argument $dummy]]
+    if {$unit_box ne $dummy_box} {
+        error "portil::$procedure: leaves $cell and $dummy differ in size ($unit_box, $dummy_box)"
+    }
+    lassign $unit_box x0 y0 x1 y1
+    return [list $dummy [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# Number of straps that fit over a tile of PITCH nm
+proc portil::strap_count {pitch} {
+    variable strap_first
+    variable strap_pitch
+    return [expr {($pitch - 2 * $strap_first) / $strap_pitch + 1}]
+}
+
+proc portil::strap_x {column pitch index} {
+    variable strap_first
+    variable strap_pitch
+    return [expr {$column * $pitch + $strap_first + $index * $strap_pitch}]
+}
+
+# Vertical metal 2 strap at X from Y0 to Y1 (via centres), with a via at each Y in VIAS
+proc portil::strap {x y0 y1 vias} {
+    variable strap_width
+    variable strap_end
+    set half [expr {$strap_width / 2}]
+    paint_nm metal2 [expr {$x - $half}] [expr {min($y0, $y1) - $strap_end}] \
+        [expr {$x + $half}] [expr {max($y0, $y1) + $strap_end}]
+    foreach y $vias {
+        via $x $y
+    }
+}
+
+# Horizontal metal 1 bus from X0 to X1 centred on Y, with its pin at the left end
+proc portil::bus {cell name x0 x1 y index} {
+    variable bus_width
+    variable structures
+    set half [expr {$bus_width / 2}]
+    paint_nm metal1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    set box [list $x0 [expr {$y - $half}] [expr {$x0 + $bus_width}] [expr {$y + $half}]]
+    pin $name metal1 {*}$box $index
+    dict set structures $cell pins $name [list metal1 {*}[lmap value $box {expr {$value / 1000.0}}]]
+}
+
+proc portil::structure {procedure cell key} {
+    variable structures
+    if {![dict exists $structures $cell $key]} {
+        fail $procedure CELL "names no structure built in this session: \"$cell\""
+    }
+    return [dict get $structures $cell $key]
+}
+
+# Pins of a structure built by abba or mirror: NAME {LAYER X0 Y0 X1 Y1}, um
+proc portil::pins {cell} {
+    return [structure pins $cell pins]
+}
+
+# Box of the tiles of a structure built by abba or mirror, without its buses, um
+proc portil::tiles {cell} {
+    return [structure tiles $cell tiles]
+}
+
+# Straps and buses of a paired structure. UNITS holds {column row net
+# strap pad} for each pad to strap, with the pad's height in its tile; the
+# source rails of every row are strapped at the two end columns to bus S.
+proc portil::strap_units {cell unit columns rows pitch height units nets} {
+    variable bus_room
+    variable bus_pitch
+    variable structures
+    set width [expr {$columns * $pitch}]
+    set top   [expr {$rows * $height}]
+    dict set structures $cell tiles [list 0.0 0.0 [expr {$width / 1000.0}] [expr {$top / 1000.0}]]
+    set source [expr {round([track $unit S] * 1000)}]
+
+    # one strap for each net and column, from its lowest pad to its bus
+    set index 1
+    foreach net $nets {
+        set bus_y [expr {$top + $bus_room + $bus_pitch / 2 + ($index - 1) * $bus_pitch}]
+        set straps {}
+        foreach entry $units {
+            lassign $entry column row entry_net strap_index pad
+            if {$entry_net eq $net} {
+                dict lappend straps [list $column $strap_index] [expr {$row * $height + $pad}]
+            }
+        }
+        foreach key [dict keys $straps] {
+            lassign $key column strap_index
+            set vias [dict get $straps $key]
+            set x [strap_x $column $pitch $strap_index]
+            strap $x [tcl::mathfunc::min {*}$vias] $bus_y [concat $vias $bus_y]
+        }
+        bus $cell $net 0 $width $bus_y $index
+        incr index
+    }
+
+    # sources
+    set bus_y [expr {-$bus_room - $bus_pitch / 2}]
+    set vias {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend vias [expr {$row * $height + $source}]
+    }
+    foreach column [list 0 [expr {$columns - 1}]] {
+        set x [strap_x $column $pitch 0]
+        strap $x $bus_y [lindex $vias end] [concat $bus_y $vias]
+    }
+    bus $cell S 0 $width $bus_y $index
+}
+
+# A B B A units with a dummy at each end, A's and B's drain and gate each
+# strapped to a bus of its own above the row
+proc portil::abba {cell_a cell_b count} {
+    lassign [padded_leaf abba CELLA $cell_a] dummy_a pitch height
+    lassign [padded_leaf abba CELLB $cell_b] dummy_b pitch_b height_b
+    if {$pitch_b != $pitch || $height_b != $height} {
+        fail abba CELLB "has a tile of [expr {$pitch_b / 1000.0}] by [expr {$height_b / 1000.0}] um, not the [expr {$pitch / 1000.0}] by [expr {$height / 1000.0}] um of $cell_a"
+    }
+    if {![string is integer -strict $count] || $count < 2 || $count % 2} {
+        fail abba COUNT "must be an even number of units of each device, 2 or more, not \"$count\""
+    }
+    set count [expr {int($count)}]
+    addpath [file dirname [leaf_file abba CELLA $cell_a]]
+
+    set name [expr {$cell_a eq $cell_b ? "${cell_a}_abba$count" : "${cell_a}_${cell_b}_abba$count"}]
+    if {[exists $name]} {
+        return $name
+    }
+
+    set order {}
+    for {set quad 0} {$quad < $count / 2} {incr quad} {
+        lappend order A B B A
+    }
+
+    set previous [open_cell $name]
+    place_named $dummy_a dummy_1 0 0
+    set units {}
+    set serial {A 0 B 0}
+    set column 0
+    foreach side $order {
+        incr column
+        set leaf [expr {$side eq "A" ? $cell_a : $cell_b}]
+        dict incr serial $side
+        place_named $leaf ${side}_[dict get $serial $side] [expr {$column * $pitch}] 0
+        lappend units [list $column 0 D$side 0 [expr {round([track $leaf D] * 1000)}]]
+        lappend units [list $column 0 G$side 1 [expr {round([track $leaf G] * 1000)}]]
+    }
+    set last [expr {[llength $order] + 1}]
+    place_named $dummy_b dummy_2 [expr {$last * $pitch}] 0
+    strap_units $name $cell_a [expr {$last + 1}] 1 $pitch $height $units {DA GA DB GB}
+    close_cell $previous
+    return $name
+}
+
+# Slots of a ROWS x COLUMNS grid in symmetric pairs about its centre, the
+# nearest first, and the centre slot if there is one
+proc portil::slot_pairs {columns rows} {
+    set pairs {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set partner [list [expr {$columns - 1 - $column}] [expr {$rows - 1 - $row}]]
+            set slot [list $column $row]
+            if {$slot eq $partner} {
+                continue
+            }
+            if {[lindex $slot 1] < [lindex $partner 1] || ([lindex $slot 1] == [lindex $partner 1] && [lindex $slot 0] < [lindex $partner 0])} {
+                set dx [expr {2 * $column - ($columns - 1)}]
+                set dy [expr {2 * $row - ($rows - 1)}]
+                lappend pairs [list [expr {$dx * $dx + $dy * $dy}] $row $column $slot $partner]
+            }
+        }
+    }
+    set centre {}
+    if {$columns % 2 && $rows % 2} {
+        set centre [list [expr {$columns / 2}] [expr {$rows / 2}]]
+    }
+    set sorted [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $pairs]]]
+    return [list [lmap pair $sorted {lrange $pair 3 4}] $centre]
+}
+
+# Group index of each slot of the grid that holds a unit, as a dict. Pairs
+# of symmetric slots go to the group furthest behind its share, so every
+# group spreads from the centre outward, and a group of odd count takes
+# the centre slot.
+proc portil::mirror_plan {ratios columns rows} {
+    lassign [slot_pairs $columns $rows] pairs centre
+    set left $ratios
+    set plan {}
+    if {$centre ne ""} {
+        set index 0
+        foreach count $ratios {
+            if {$count % 2} {
+                dict set plan $centre $index
+                lset left $index [expr {$count - 1}]
+                break
+            }
+            incr index
+        }
+    }
+
+    set wanted [lmap count $left {expr {$count / 2}}]
+    set total  [tcl::mathop::+ {*}$wanted]
+    set given  [lmap count $left {expr {0}}]
+    set step 0
+    set queue $pairs
+    while {$step < $total} {
+        set best -1
+        set best_lag 0
+        set index -1
+        foreach want $wanted got $given {
+            incr index
+            if {$got >= $want} {
+                continue
+            }
+            set lag [expr {double($want) * ($step + 1) / $total - $got}]
+            if {$best < 0 || $lag > $best_lag + 1e-9} {
+                set best $index
+                set best_lag $lag
+            }
+        }
+        set queue [lassign $queue pair]
+        foreach slot $pair {
+            dict set plan $slot $best
+        }
+        lset given $best [expr {[lindex $given $best] + 1}]
+        incr step
+    }
+
+    # single units left by a second odd group take one slot of a pair
+    set index -1
+    foreach count $left {
+        incr index
+        if {$count % 2} {
+            set queue [lassign $queue pair]
+            dict set plan [lindex $pair 0] $index
+        }
+    }
+    return $plan
+}
+
+# Grid of slots for the units of RATIOS, odd on both sides where a group
+# of odd count needs the centre
+proc portil::mirror_grid {ratios} {
+    set count [tcl::mathop::+ {*}$ratios]
+    set odd 0
+    foreach ratio $ratios {
+        incr odd [expr {$ratio % 2}]
+    }
+    # each odd group past the first leaves one slot of a pair empty
+    if {$odd > 1} {
+        incr count [expr {$odd - 1}]
+    }
+    set columns [expr {int(ceil(sqrt($count)))}]
+    if {$odd && $columns % 2 == 0} {
+        incr columns
+    }
+    set rows [expr {($count + $columns - 1) / $columns}]
+    if {$odd && $rows % 2 == 0} {
+        incr rows
+    }
+    return [list $columns $rows]
+}
+
+# Two-dimensional common-centroid array of units in integer RATIOS, in a
+# border of dummies, each group's drains strapped to bus D1, D2, ... and
+# every gate to bus G
+proc portil::mirror {cell ratios} {
+    lassign [padded_leaf mirror CELL $cell] dummy pitch height
+    if {[catch {llength $ratios} size] || $size == 0} {
+        fail mirror RATIOS "must be a list of one or more positive integers, not \"$ratios\""
+    }
+    foreach ratio $ratios {
+        if {![string is integer -strict $ratio] || $ratio < 1} {
+            fail mirror RATIOS "holds \"$ratio\", which is not a positive integer"
+        }
+    }
+    set ratios [lmap ratio $ratios {expr {int($ratio)}}]
+    set straps [strap_count $pitch]
+    if {[llength $ratios] + 1 > $straps} {
+        fail mirror RATIOS "has [llength $ratios] groups, but a tile of $cell holds straps for [expr {$straps - 1}] and the gate"
+    }
+    addpath [file dirname [leaf_file mirror CELL $cell]]
+
+    set name ${cell}_mirror_[join $ratios _]
+    if {[exists $name]} {
+        return $name
+    }
+
+    lassign [mirror_grid $ratios] columns rows
+    set plan [mirror_plan $ratios $columns $rows]
+    set groups [llength $ratios]
+    set drain [expr {round([track $cell D] * 1000)}]
+    set gate  [expr {round([track $cell G] * 1000)}]
+
+    set previous [open_cell $name]
+    set units {}
+    set serial [lrepeat $groups 0]
+    set dummies 0
+    for {set row 0} {$row < $rows + 2} {incr row} {
+        for {set column 0} {$column < $columns + 2} {incr column} {
+            set slot [list [expr {$column - 1}] [expr {$row - 1}]]
+            set x [expr {$column * $pitch}]
+            set y [expr {$row * $height}]
+            if {![dict exists $plan $slot]} {
+                place_named $dummy dummy_[incr dummies] $x $y
+                continue
+            }
+            set group [dict get $plan $slot]
+            lset serial $group [expr {[lindex $serial $group] + 1}]
+            place_named $cell D[expr {$group + 1}]_[lindex $serial $group] $x $y
+            lappend units [list $column $row D[expr {$group + 1}] $group $drain]
+            lappend units [list $column $row G $groups $gate]
+        }
+    }
+    set nets {}
+    for {set group 1} {$group <= $groups} {incr group} {
+        lappend nets D$group
+    }
+    lappend nets G
+    strap_units $name $cell [expr {$columns + 2}] [expr {$rows + 2}] $pitch $height $units $nets
+    close_cell $previous
+    return $name
+}
+
+# =============================================================================
 # Guard ring around a box
 # =============================================================================
 
@@ -252,12 +622,16 @@ proc portil::paint_ring {x0 y0 x1 y1 tap cut} {
 proc portil::guard_ring {box type} {
     variable ring_width
     variable ring_well
+    variable ring_well_thick
     variable ring_box_min
 
+    set well $ring_well
     switch -- $type {
-        ptap    { set tap psubdiff; set cut psubdiffcont }
-        ntap    { set tap nsubdiff; set cut nsubdiffcont }
-        default { fail guard_ring TYPE "must be ptap or ntap, not \"$type\"" }
+        ptap    { set tap psubdiff;   set cut psubdiffcont }
+        ntap    { set tap nsubdiff;   set cut nsubdiffcont }
+        mvptap  { set tap mvpsubdiff; set cut mvpsubdiffcont }
+        mvntap  { set tap mvnsubdiff; set cut mvnsubdiffcont; set well $ring_well_thick }
+        default { fail guard_ring TYPE "must be ptap, ntap, mvptap or mvntap, not \"$type\"" }
     }
     lassign [box_value guard_ring BOX $box] x0 y0 x1 y1
     set width  [expr {$x1 - $x0}]
@@ -274,8 +648,8 @@ proc portil::guard_ring {box type} {
     set previous [open_cell $name]
 
     # well under an n+ ring
-    if {$type eq "ntap"} {
-        set w [expr {$ring_width + $ring_well}]
+    if {$type in {ntap mvntap}} {
+        set w [expr {$ring_width + $well}]
         paint_nm nwell -$w -$w [expr {$width + $w}] [expr {$height + $w}]
     }
 

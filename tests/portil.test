@@ -174,7 +174,7 @@ test row-missing-unit-leaf {a missing unit leaf file fails and leaves no cell} -
 
 test ring-unknown-type {an unknown ring type is refused} -body {
     attempt { portil::guard_ring {0 0 2 2} xtap }
-} -result {1 {portil::guard_ring: TYPE must be ptap or ntap, not "xtap"} {}}
+} -result {1 {portil::guard_ring: TYPE must be ptap, ntap, mvptap or mvntap, not "xtap"} {}}
 
 test ring-box-three-numbers {a box of three numbers is refused} -body {
     attempt { portil::guard_ring {0 0 2} ptap }
