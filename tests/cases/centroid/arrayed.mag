@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766390400
+use portil_thickpunit  A_1 portil/leaf
+array 0 3 480 0 0 760
+timestamp 1766390400
+transform 1 0 0 0 1 0
+box 0 0 480 760
+<< end >>

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766390400
+use portil_thickpunit  A_1 portil/leaf
+timestamp 1766390400
+transform 1 0 0 0 1 0
+<< end >>
