@@ -7,11 +7,12 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG  := signoff/abbg.toml
-CELLS   := portil_nrep portil_prep portil_island
+ARRAYS  := portil_dacunit_mirror_16_1_2_4_8_16 portil_thickpunit_abba2
+CELLS   := portil_nrep portil_prep portil_island portil_dac_mirror portil_input_pair
 LEAVES  := $(wildcard portil/leaf/*.mag)
 LIBRARY := portil/portil.tcl portil/pkgIndex.tcl $(LEAVES)
 
-.PHONY: all layouts netlists test unit signoff pending clean
+.PHONY: all layouts netlists test unit centroid signoff pending clean
 
 all: layouts netlists
 
@@ -21,12 +22,13 @@ all: layouts netlists
 
 layouts: build/mag/.built
 
-build/mag/.built: designs/abbg/replicas.tcl designs/abbg/island.tcl $(LIBRARY)
+build/mag/.built: designs/abbg/replicas.tcl designs/abbg/island.tcl designs/abbg/arrays.tcl $(LIBRARY)
 	rm -rf build/mag
 	mkdir -p build
 	$(MAGIC) designs/abbg/replicas.tcl > build/replicas.log 2>&1 || { cat build/replicas.log; exit 1; }
 	$(MAGIC) designs/abbg/island.tcl > build/island.log 2>&1 || { cat build/island.log; exit 1; }
-	@for cell in $(CELLS); do test -s build/mag/$$cell.mag || { echo "build: no layout of $$cell"; exit 1; }; done
+	$(MAGIC) designs/abbg/arrays.tcl > build/arrays.log 2>&1 || { cat build/arrays.log; exit 1; }
+	@for cell in $(CELLS) $(ARRAYS); do test -s build/mag/$$cell.mag || { echo "build: no layout of $$cell"; exit 1; }; done
 	touch $@
 
 # =============================================================================
@@ -42,6 +44,7 @@ netlists: build/mag/.built
 
 test: all
 	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory centroid
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 	@echo "tests: $$(cat build/tests/summary)"
@@ -50,6 +53,9 @@ unit:
 	rm -f build/tests/summary
 	$(MAGIC) tests/all.tcl
 	@test -s build/tests/summary || { echo "tests: no summary written"; exit 1; }
+
+centroid: build/mag/.built
+	tclsh checks/centroid.tcl $(ARRAYS:%=build/mag/%.mag)
 
 signoff:
 	signoff run $(CONFIG)
