@@ -10,7 +10,7 @@ Portil builds matched structures in Magic 8.3 by placing hand-drawn leaf cells o
 2 Leaf Cells
 ============
 
-The leaf cells are listed below. Each unit is the device of the kit's ``sky130_fd_sc_hd__inv_1`` that it replicates, drawn alone in its own diffusion with two or three contacts on each side, as in that cell.
+Two families of leaf cells exist. The replica leaves are the devices of the kit's ``sky130_fd_sc_hd__inv_1``, each drawn alone in its own diffusion with two or three contacts on each side, as in that cell. Their source, drain and gate are rails, so units in a row are joined by abutment. The paired leaves are for structures whose units belong to different devices: only the source is a rail, and the drain and gate are metal 1 pads that stop 70 nm inside the tile, so each unit is strapped on its own. The leaf cells are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The leaf cells are listed below. Each unit is the device of the kit's ``sky130_f
      - Device
      - W x L (um)
      - Tile (um)
-     - Rail centres (um from the origin)
+     - Rail and pad centres (um from the origin)
    * - ``portil_nunit``
      - ``sky130_fd_pr__nfet_01v8``
      - 0.65 x 0.15
@@ -40,8 +40,40 @@ The leaf cells are listed below. Each unit is the device of the kit's ``sky130_f
      - 1.00 x 0.15
      - 1.20 x 2.55
      - B 2.18
+   * - ``portil_dacunit``
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.50 x 2.00
+     - 3.20 x 2.30
+     - S 0.22, pads D 1.45 and G 2.05
+   * - ``portil_dacdummy``
+     - ``sky130_fd_pr__nfet_01v8``
+     - 0.50 x 2.00
+     - 3.20 x 2.30
+     - S 0.22
+   * - ``portil_thicknunit``
+     - ``sky130_fd_pr__nfet_g5v0d10v5``
+     - 1.00 x 2.00
+     - 3.20 x 2.80
+     - S 0.22, pads D 1.95 and G 2.55
+   * - ``portil_thickndummy``
+     - ``sky130_fd_pr__nfet_g5v0d10v5``
+     - 1.00 x 2.00
+     - 3.20 x 2.80
+     - S 0.22
+   * - ``portil_thickpunit``
+     - ``sky130_fd_pr__pfet_g5v0d10v5``
+     - 2.00 x 1.00
+     - 2.40 x 3.80
+     - S 0.22, pads D 2.95 and G 3.55
+   * - ``portil_thickpdummy``
+     - ``sky130_fd_pr__pfet_g5v0d10v5``
+     - 2.00 x 1.00
+     - 2.40 x 3.80
+     - S 0.22
 
-The rails are horizontal metal 1, 0.30 um wide, and run the full width of a unit tile, so units in a row connect by abutment. The P tiles are covered by n-well to their edges, so their wells merge. A dummy has the unit's diffusion, poly and contacts, with its drain, gate and source tied together in local interconnect. It therefore carries no channel current whatever its body does. Its rail B is a metal 1 pad held 0.14 um inside the tile, clear of the neighbouring unit's rails, and the caller straps it to the body ring. The rail positions are held in ``portil::track`` and the tile size in ``portil::leaf_size``.
+The rails are horizontal metal 1, 0.30 um wide, and run the full width of a unit tile. The pads are 0.30 um high and 0.14 um apart across a tile edge. The P tiles are covered by n-well to their edges, so their wells merge. A replica dummy has the unit's diffusion, poly and contacts, with its drain, gate and source tied together in local interconnect. It therefore carries no channel current whatever its body does. Its rail B is a metal 1 pad held 0.14 um inside the tile, clear of the neighbouring unit's rails, and the caller straps it to the body ring. A paired dummy ties its drain, gate and source to its own source rail instead and keeps the unit's pads, unconnected, so it can fill a slot inside an array and the straps over it see the same metal as over a unit. The rail and pad positions are held in ``portil::track`` and the tile size in ``portil::leaf_size``.
+
+The paired leaves are sized for the generator. ``portil_thickpunit`` is half of the amplifiers' input device (W 4 um by L 1 um), and ``portil_thicknunit`` is their mirror unit (W 1 um by L 2 um). ``portil_dacunit`` is the DAC's mirror unit. Its gate area of 1 um\ :sup:`2` keeps the reference node of the DAC array fast, because IIN alone charges the gates of all 47 units: on the extracted array with 16 reference units, the node's time constant is 3.0 us at tt 27 °C (IIN 3.3 nA), 19.5 us at ss 27 °C, 219 us at tt -20 °C and 0.15 us at ff 110 °C (run M1 of ``study/mirror``). A unit of twice the area would double each figure. The unit's mismatch, and with it the DAC's DNL, is measured with the DAC bench, which is not built yet.
 
 3 Procedures
 ============
@@ -55,8 +87,16 @@ The public procedures are listed below. Boxes are ``{x0 y0 x1 y1}`` in um on the
      - Result
    * - ``portil::row CELL COUNT``
      - cell ``CELL_rowCOUNT``: COUNT units at the tile pitch in one orientation, with the unit's dummy at each end
+   * - ``portil::abba CELLA CELLB COUNT``
+     - cell ``CELLA_abbaCOUNT`` (``CELLA_CELLB_abbaCOUNT`` for two leaves): COUNT units of each of two paired leaves in the order A B B A, repeated, with the dummy at each end, A's and B's drains and gates strapped to the buses DA, GA, DB and GB and the source rail to bus S (section 7)
+   * - ``portil::mirror CELL RATIOS``
+     - cell ``CELL_mirror_R1_R2_...``: the units of each integer ratio in a two-dimensional common-centroid grid inside a border of dummies, each group's drains strapped to bus D1, D2 and so on in the order of RATIOS, every gate to bus G and the sources to bus S (section 7)
+   * - ``portil::pins CELL``
+     - the pins of a structure that ``abba`` or ``mirror`` built in this session, as a dict of NAME to ``{LAYER X0 Y0 X1 Y1}`` in um
+   * - ``portil::tiles CELL``
+     - the box of that structure's tiles, without its buses, in um
    * - ``portil::guard_ring BOX TYPE``
-     - cell ``portil_ring_TYPE_WxH``: a closed ring 0.41 um wide, whose inner edge lies on BOX, of p+ tap (``ptap``) or of n+ tap in n-well (``ntap``), contacted by licon and mcon on every side and covered by metal 1; the cell's origin is BOX's lower-left corner
+     - cell ``portil_ring_TYPE_WxH``: a closed ring 0.41 um wide, whose inner edge lies on BOX, of p+ tap (``ptap``), of n+ tap in n-well (``ntap``) or of their thick-oxide forms (``mvptap``, ``mvntap``), contacted by licon and mcon on every side and covered by metal 1; the cell's origin is BOX's lower-left corner
    * - ``portil::dnw_island BOX``
      - cell ``portil_dnw_WxH``: deep n-well over BOX, an n-well ring from 0.5 um outside BOX to 1.3 um inside it with a contacted n+ ring, and inside the ring's hole an isolated p-well with a contacted p+ ring whose inner edge lies 1.98 um inside BOX; the cell's origin is BOX's lower-left corner
    * - ``portil::island_inside BOX``
@@ -72,7 +112,7 @@ The public procedures are listed below. Boxes are ``{x0 y0 x1 y1}`` in um on the
    * - ``portil::leaf_size CELL``
      - pitch and height of a leaf tile, in um
 
-The n-well of an ``ntap`` ring covers the ring and everything inside it, and reaches 0.18 um past the ring. The contact rows of the left and right sides stop 0.2 um short of the top and bottom rows, so the cuts at a corner keep their spacing. This sets the smallest box to 0.35 um on each side, which still leaves one contact on every side.
+The n-well of an ``ntap`` ring covers the ring and everything inside it, and reaches 0.18 um past the ring (0.33 um for ``mvntap``). A ring around thick-oxide devices must be of a thick-oxide type, because the kit allows no thin diffusion in a high-voltage n-well (diff/tap.21). The contact rows of the left and right sides stop 0.2 um short of the top and bottom rows, so the cuts at a corner keep their spacing. This sets the smallest box to 0.35 um on each side, which still leaves one contact on every side.
 
 The deep n-well island keeps the n-well 0.1 um beyond the 0.4 um that it must reach past the deep n-well, and its hole 0.27 um beyond the 1.03 um that it must stay inside. The p+ ring sits 0.27 um clear of the hole's edge. The isolated p-well is the unpainted well plane over the deep n-well, which Magic extracts as the node of the p+ ring, so nothing inside needs a p-well layer. Any n-well drawn inside the hole joins the deep n-well, and so the n-well ring, as one node. The smallest BOX is 4.31 um on each side, set by the two rings and the 0.35 um interior of a guard ring, which is above the 3.0 um that the deep n-well needs.
 
@@ -87,13 +127,17 @@ A bad argument stops the procedure with a Tcl error that names the argument, bef
    * - Argument
      - Refused when
    * - CELL
-     - it names no unit leaf, or the unit's or the dummy's file cannot be read from ``portil::leaf_dir``
+     - it names no unit leaf (for ``abba`` and ``mirror``, no paired leaf), or the unit's or the dummy's file cannot be read from ``portil::leaf_dir``
+   * - CELLA, CELLB
+     - as CELL, or CELLB's tile differs from CELLA's
    * - COUNT
-     - it is not an integer of 1 or more
+     - it is not an integer of 1 or more (for ``abba``, not an even integer of 2 or more)
+   * - RATIOS
+     - it is not a list, it is empty, an element is not an integer of 1 or more, or it has more groups than the tile holds straps beside the gate's (six for ``portil_dacunit``, four for ``portil_thickpunit``)
    * - BOX
      - it is not four numbers, a corner is off the 5 nm grid, it is empty or inverted, or a side is under 0.35 um
    * - TYPE
-     - it is neither ``ptap`` nor ``ntap``
+     - it is not ``ptap``, ``ntap``, ``mvptap`` or ``mvntap``
    * - BOX of ``dnw_island``
      - as for a guard ring, or a side is under 4.31 um
 
@@ -185,3 +229,68 @@ The schematic ``designs/abbg/portil_island.spice`` instantiates the two arrays a
      - 366.87
 
 The extracted netlist holds the well capacitances (149 fF from VBULKP to VSS and 91 fF from VBULKN to VBULKP) but no well diodes, because Magic does not extract the junctions of the deep n-well and the isolated p-well. Their leakage loads the bulk drivers and does not reach the replica drains.
+
+7 Paired Structures
+===================
+
+``portil::abba`` and ``portil::mirror`` place paired leaves on their tile pitch and strap each unit's pads in metal 2. The straps run vertically over the tiles on fixed tracks, 0.26 um wide at a pitch of 0.4 um from 0.23 um inside each tile, so a tile of 3.2 um holds seven and one of 2.4 um five. A strap takes a via at every pad of its own net in its column and passes over the others. It ends on a metal 1 bus, 0.3 um wide at a pitch of 0.6 um, that runs the width of the structure above the tiles. The first bus lies 1.3 um clear of the tiles, which leaves room for a guard ring 0.3 um from them, and the source bus lies the same distance below. The source rails of every row are strapped in the two end columns. Each bus carries a pin at its left end, and ``portil::pins`` gives the pin boxes to the level above.
+
+A pair is one row: the A unit's dummy, then A B B A repeated COUNT/2 times, then the B unit's dummy. A and B share one centroid for any COUNT, and a linear gradient along the row cancels. Each unit's drain takes the first strap of its column and its gate the second.
+
+A mirror array places the units of RATIOS in a grid whose side is the square root of the unit count rounded up, made odd on both sides where a group of odd count needs the centre slot. Every other slot is paired with its image under a half turn about the centre, and the pairs are dealt out from the centre outward, each to the group that lags furthest behind its share, so every group spreads over the whole grid and keeps the array's centroid. Slots left over hold dummies, and a border of dummies closes the grid on every side. The group of one odd count takes the centre. A second group of odd count cannot, so its last unit takes one slot of a pair and its centroid moves off the centre by at least one tile (for ``{1 1 2}``, 2.3 um on ``portil_dacunit``). Group n's drains take strap n - 1 of every column and the gate the strap after the last group.
+
+The two structures of the generator are built by ``designs/abbg/arrays.tcl``, each inside a guard ring 0.3 um clear of its tiles, with its pins renamed. The DAC's array holds the 16 reference units and the weights 1, 2, 4, 8 and 16 of ``portil_dacunit`` in a 7 by 7 grid, the single unit of weight 1 at the centre and two spare slots as dummies, in a p+ ring. Its pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Connection
+   * - REF
+     - drains of the 16 reference units (bus D1)
+   * - I1, I2, I4, I8, I16
+     - drains of the weights 1 to 16 (buses D2 to D6)
+   * - G
+     - every gate
+   * - S
+     - every source and dummy
+   * - B
+     - the p+ ring, which is the substrate under the array
+
+The input pair of ``portil_ap`` and ``portil_an`` holds XI1 and XI2, each as two units of ``portil_thickpunit`` in A B B A, in a thick-oxide n+ ring. Both amplifiers have the same pair (W 4 um by L 1 um), so one cell serves both. Its pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Connection
+   * - D1, REF
+     - drain and gate of XI1 (buses DA and GA)
+   * - D2, IN
+     - drain and gate of XI2 (buses DB and GB)
+   * - TAIL
+     - every source and dummy
+   * - VDDBB
+     - the n+ ring and the n-well
+
+The schematics ``designs/abbg/portil_dac_mirror.spice`` and ``designs/abbg/portil_input_pair.spice`` are written apart from the build, unit by unit, with the dummies. The figures below are from ``signoff run signoff/abbg.toml`` on 2026-12-22 (report ``build/signoff/abbg/report.json``), where both cells passed drc, lvs (81 devices and 9 ports, 6 devices and 6 ports) and pex.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um\ :sup:`2`)
+     - Wiring capacitance (fF)
+   * - ``portil_dac_mirror``
+     - 847.68
+     - 234.87
+   * - ``portil_input_pair``
+     - 150.30
+     - 34.73
+
+The centroid check, ``checks/centroid.tcl``, reads a saved array and prints each group's centroid offset from the centre of all its tiles, dummies included, in um. Groups are named by the instance names that ``abba`` and ``mirror`` give (``A_1``, ``D3_2``, ``dummy_5``). It fails when a group lies more than a limit from the centre (``-limit``, 0 um by default) and on a file that it cannot read whole. ``make test`` runs it on both arrays above, and every group of both lies 0.0000 um from its centre. Its figures were compared with hand calculations on an A A B B row, where each group lies one pitch (2.4 um) off the centre (``tests/centroid.test``), and on the mirror of ``{1 1 2}``, whose second group of weight 1 sits one tile row under the centre, 2.3 um (``tests/structures.test``).
+
+8 Around a Structure
+====================
+
+A structure carries no body tap of its own. Magic's full rules fail a bare row of three ``portil_nunit`` on the kit's latch-up rule LU.2 (no p+ tap within 15 um of the n diffusion) and on nothing else. Each paired N leaf checked alone fails LU.2 in the same way, and ``portil_thickpunit`` and its dummy fail LU.3 (no n+ tap within 15 um of the p diffusion) and nwell.4 (an n-well without a contacted n+ tap). Each structure therefore needs a guard ring, or taps within 15 um of every device, before it passes the kit's rules. Around thick-oxide devices the ring must be ``mvptap`` or ``mvntap``. The tests place each paired unit leaf between its two dummies, and in a row of three, inside its ring, and each passes Magic's full rules there. Note that Magic's DRC paints its errors into the cell it checks, and a thick nfet leaf checked bare, with its LU.2 error, no longer extracts as a device in the same session, so the tests extract each leaf before any rule check.

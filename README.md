@@ -1,8 +1,8 @@
 # Portil
 
-Portil is a Tcl library for Magic 8.3 that tiles hand-drawn SKY130A leaf cells into matched analog structures: rows of unit devices with end dummies, guard rings, a deep n-well island for a p-well that the circuit biases and, in later releases, ABBA pairs and mirror arrays. Its first release proves the library on an analog body-bias generator (ABBG) after "A Biasing Approach to Design Ultra-Low-Power Standard-Cell-Based Analog Building Blocks for Nanometer SoCs" (Sections II and IV), with a 5-bit IREF DAC beside it.
+Portil is a Tcl library for Magic 8.3 that tiles hand-drawn SKY130A leaf cells into matched analog structures: rows of unit devices with end dummies, ABBA common-centroid pairs, two-dimensional mirror arrays, guard rings and a deep n-well island for a p-well that the circuit biases. Its first release proves the library on an analog body-bias generator (ABBG) after "A Biasing Approach to Design Ultra-Low-Power Standard-Cell-Based Analog Building Blocks for Nanometer SoCs" (Sections II and IV), with a 5-bit IREF DAC beside it.
 
-The cells that pass drc, lvs and pex in `signoff` so far are the two replica arrays of the generator, `portil_nrep` and `portil_prep`, and the deep n-well island `portil_island` that holds them with one `sky130_fd_sc_hd__inv_1` and one `inv_4` from the kit. None is signed off, because the specification's rows are still open. Everything else in the specification stands in `signoff/pending`.
+The cells that pass drc, lvs and pex in `signoff` so far are the two replica arrays of the generator, `portil_nrep` and `portil_prep`, the deep n-well island `portil_island` that holds them with one `sky130_fd_sc_hd__inv_1` and one `inv_4` from the kit, the DAC's mirror array `portil_dac_mirror` and the amplifiers' thick-oxide input pair `portil_input_pair`. None is signed off, because the specification's rows are still open. Everything else in the specification stands in `signoff/pending`.
 
 ## 1 Commands
 
@@ -11,7 +11,7 @@ Two commands set everything up on a fresh machine, from the project's root:
 | Command     | Result |
 |-------------|--------|
 | `make`      | builds every layout (Magic, into `build/mag`) and extracts every netlist and GDS from it (`build/extracted`) |
-| `make test` | builds, runs the project's own tests (ending in the line `N passed, N failed`), runs `signoff run signoff/abbg.toml` whole, and prints `signoff/pending` |
+| `make test` | builds, runs the project's own tests (ending in the line `N passed, N failed`), runs the centroid check on the built arrays, runs `signoff run signoff/abbg.toml` whole, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, checks the other tools and calls `make test`.
 
@@ -37,6 +37,7 @@ The repository is laid out as follows.
 | Path            | Contents |
 |-----------------|----------|
 | `portil/`       | the Tcl package, with `leaf/` for the hand-drawn cells |
+| `checks/`       | the project's own layout checks (`centroid.tcl`) |
 | `designs/abbg/` | build scripts and schematics of the generator's cells, and the IREF programming table |
 | `signoff/`      | `abbg.toml`, the locked limits and the pending list |
 | `tests/`        | tcltest suite and `misses`, the list of failing cases kept in it |
@@ -50,12 +51,18 @@ The package loads inside Magic with the sky130A technology:
 ```tcl
 lappend auto_path /path/to/portil/portil
 package require portil
-set row  [portil::row portil_nunit 16]
-set ring [portil::guard_ring {-0.3 -0.3 21.9 9.1} ptap]
-set well [portil::dnw_island {0 0 52.5 21}]
+set row    [portil::row portil_nunit 16]
+set ring   [portil::guard_ring {-0.3 -0.3 21.9 9.1} ptap]
+set well   [portil::dnw_island {0 0 52.5 21}]
+set pair   [portil::abba portil_thickpunit portil_thickpunit 2]
+set mirror [portil::mirror portil_dacunit {16 1 2 4 8 16}]
 ```
 
-Each procedure creates a new cell and returns its name. `doc/library.rst` describes the procedures and the leaf cells.
+Each procedure creates a new cell and returns its name. `doc/library.rst` describes the procedures and the leaf cells, and what a structure needs around it (a guard ring or taps, without which the kit's latch-up rules fail). The centroid check reads a saved array and prints each group's offset from the array's centre:
+
+```sh
+tclsh checks/centroid.tcl build/mag/portil_dacunit_mirror_16_1_2_4_8_16.mag
+```
 
 ## 5 IREF Programming
 
