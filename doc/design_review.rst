@@ -40,7 +40,7 @@ The findings of the first review are listed below, most serious first. The last 
      - The DAC reference node, charged by IIN alone through every unit gate, takes 37 to 270 us to settle. Until the sinks conduct, a biased amplifier drives its bulk toward the wrong rail.
      - critical
      - A start-up circuit that injects current until the mirrors conduct, amplifiers disabled and bulks held at zero bias until IREF flows, IIN stepped with the supplies.
-     - startup bench printing the reference settle time beside bulk_settle_us. Comes with the loop design.
+     - startup bench printing the reference settle time beside bulk_settle_us. Comes with the loop design. The DAC's mirror array is laid out with a unit of W 0.5 um by L 2 um, and on the extracted array its reference node alone has a time constant of 3.0 us at tt 27 °C, 19.5 us at ss 27 °C and 219 us at tt -20 °C ("Reference Node of the DAC Mirror Array", run M1).
    * - DR5
      - Thin-oxide devices see more than 1.95 V: DAC switches under a 2.5 V node, MNR drains at 3.2 V when the feed cannot be sunk, bulks railed at code 0.
      - major

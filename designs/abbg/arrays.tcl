@@ -10,9 +10,10 @@ set out [file normalize [expr {[info exists env(PORTIL_MAG)] ? $env(PORTIL_MAG) 
 file mkdir $out
 
 # =============================================================================
-# Parameters, nm
+# Parameters
 # =============================================================================
 
+# tiles to guard ring, nm
 set clearance 300
 
 # DAC reference first, then the weights 1 to 16
