@@ -7,8 +7,10 @@ namespace import tcltest::*
 # The helpers attempt, placements, devices and drc_errors come from
 # portil.test, which the suite sources first.
 
-# Placements of CELL by instance name: {id cell x_um y_um}
-proc named {cell} {
+source [file join $root checks centroid.tcl]
+
+# Path of CELL saved under the scratch folder, saved once
+proc saved {cell} {
     set folder [file join $::scratch placements]
     file mkdir $folder
     set path [file join $folder $cell.mag]
@@ -18,31 +20,21 @@ proc named {cell} {
         save [file rootname $path]
         portil::close_cell $previous
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set numerator 1
-    set denominator 1
-    regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator
-    set scale [expr {0.01 * $numerator / $denominator}]
-    set found {}
-    foreach {- child id c f} [regexp -all -inline -line {^use (\S+) +(\S+).*\ntimestamp \d+\ntransform \S+ \S+ (\S+) \S+ \S+ (\S+)$} $text] {
-        lappend found [list $id $child [expr {$c * $scale}] [expr {$f * $scale}]]
-    }
-    return $found
+    return $path
 }
 
-# Group of an instance name, "dummy" for dummies
-proc group_of {id} {
-    return [lindex [split $id _] 0]
+# Placements of CELL as {id group x_um y_um}, tile centres, read by the
+# centroid check's own reader
+proc named {cell} {
+    centroid::placements [saved $cell]
 }
 
 # Slots of each group in a mirror, as {column row} of its tiles
 proc slots {cell pitch height} {
     set found {}
     foreach placement [named $cell] {
-        lassign $placement id child x y
-        dict lappend found [group_of $id] [list [expr {round($x / $pitch)}] [expr {round($y / $height)}]]
+        lassign $placement id group x y
+        dict lappend found $group [list [expr {int(floor($x / $pitch))}] [expr {int(floor($y / $height))}]]
     }
     return $found
 }
@@ -158,12 +150,12 @@ test abba-count-missing {a missing count is refused} -body {
 
 test abba-order {A B B A between a dummy at each end, at one pitch} -body {
     set found [lsort -real -index 2 [named [portil::abba portil_thickpunit portil_thickpunit 2]]]
-    list [lmap placement $found {group_of [lindex $placement 0]}] [lmap placement $found {lindex $placement 2}]
-} -result {{dummy A B B A dummy} {0.0 2.4 4.8 7.2 9.6 12.0}}
+    list [lmap placement $found {lindex $placement 1}] [lmap placement $found {format %.1f [lindex $placement 2]}]
+} -result {{dummy A B B A dummy} {1.2 3.6 6.0 8.4 10.8 13.2}}
 
 test abba-order-four {count 4 repeats the quad} -body {
     set found [lsort -real -index 2 [named [portil::abba portil_thicknunit portil_thicknunit 4]]]
-    lmap placement $found {group_of [lindex $placement 0]}
+    lmap placement $found {lindex $placement 1}
 } -result {dummy A B B A A B B A dummy}
 
 test abba-pins {a pair has a pin for each drain and gate and one for the sources} -body {
@@ -284,12 +276,9 @@ foreach type {mvptap mvntap} {
 # Centroids of built structures
 # =============================================================================
 
-source [file join $root checks centroid.tcl]
-
-# Offsets of CELL from the centroid check, after saving it
+# Offsets of CELL from the centroid check
 proc centred {cell} {
-    named $cell
-    centroid::offsets [file join $::scratch placements $cell.mag]
+    centroid::offsets [saved $cell]
 }
 
 test centroid-dac-mirror {every group of the DAC array shares the array's centre} -body {
