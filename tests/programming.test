@@ -22,7 +22,7 @@ proc programming_variant {name process temperature field value} {
     set channel [open [programming_case table.tsv]]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
-    set columns {process temperature iin code iref low high}
+    set columns {process temperature iin code iref low high ratio_p ratio_n}
     set changed {}
     foreach line $lines {
         set fields [split $line \t]
@@ -114,8 +114,8 @@ test programming-table-missing-file {a missing table fails} -body {
 } -match glob -result {1 {programming::load: no table*}}
 
 test programming-table-short-line {a line with a field missing fails} -body {
-    programming_error [programming_variant short tt 27 line "tt\t27\t1024e-12\t31\t31e-12\t20e-12"]
-} -match glob -result {1 {*6 fields, expected 7}}
+    programming_error [programming_variant short tt 27 line "tt\t27\t1024e-12\t31\t31e-12\t20e-12\t4\t1"]
+} -match glob -result {1 {*short.tsv line 6: 8 fields, expected 9, none under ratio_n}}
 
 test programming-table-text {a current that is not a number fails} -body {
     programming_error [programming_variant text tt 27 iin 1nA]
@@ -142,7 +142,7 @@ test programming-code-fraction {a code that is not an integer fails} -body {
 } -match glob -result {1 {*code "15.5" is not an integer}}
 
 test programming-code-hot {code 15 on a 110 °C line fails} -body {
-    programming_error [programming_variant hot ss 110 line "ss\t110\t2048e-12\t15\t30e-12\t16e-12\t32e-12"]
+    programming_error [programming_variant hot ss 110 line "ss\t110\t2048e-12\t15\t30e-12\t16e-12\t32e-12\t1\t4"]
 } -match glob -result {1 {*code 15 below 16 on a 110 °C line*}}
 
 test programming-code-cold {code 1 is allowed on a cold line} -body {
@@ -173,8 +173,88 @@ test programming-iref-given {IREF that code and IIN do not give fails} -body {
 } -match glob -result {1 {*iref 16.1e-12 differs from code x iin / 1024 = 1.6e-11}}
 
 test programming-iref-range-empty {a range whose ends cross fails} -body {
-    programming_error [programming_variant crossed tt -20 line "tt\t-20\t1024e-12\t16\t16e-12\t20e-12\t10e-12"]
+    programming_error [programming_variant crossed tt -20 line "tt\t-20\t1024e-12\t16\t16e-12\t20e-12\t10e-12\t1\t4"]
 } -match glob -result {1 {*range 20e-12 to 10e-12 is empty}}
+
+# =============================================================================
+# Bias ratio
+# =============================================================================
+
+test programming-ratio-ends {ratios 1 and 4 read in both columns and both orders} -body {
+    set table [programming::load [programming_case table.tsv] [programming_case limits.toml]]
+    lmap temperature {-20 27} {
+        dict with table [list tt $temperature] {list $ratio_p $ratio_n}
+    }
+} -result {{1 4} {4 1}}
+
+test programming-ratio-lookup {a lookup returns both ratios next to the currents} -body {
+    set table [programming::load [programming_case table.tsv] [programming_case limits.toml]]
+    set row [programming::lookup $table ss -20]
+    list [dict keys $row] [dict get $row ratio_p] [dict get $row ratio_n] \
+        [dict get [programming::lookup $table ss 27.0] ratio_p] \
+        [dict get [programming::lookup $table ss 27] ratio_n]
+} -result {{iin code iref low high ratio_p ratio_n} 2 3 3 2}
+
+test programming-ratio-header {a table without the ratio columns fails at its header} -body {
+    programming_error [programming_case no_ratio.tsv]
+} -match glob -result {1 {*no_ratio.tsv line 4: header is not "* ratio_p ratio_n", column ratio_p missing}}
+
+test programming-ratio-header-n {a header without ratio_n fails and names it} -body {
+    programming_error [programming_variant header_n process temperature line \
+        "process\ttemperature\tiin\tcode\tiref\tlow\thigh\tratio_p"]
+} -match glob -result {1 {*header_n.tsv line 4: header is not *, column ratio_n missing}}
+
+test programming-ratio-line {a line without both ratios fails} -body {
+    programming_error [programming_variant unset ss 27 line "ss\t27\t2048e-12\t10\t20e-12\t10e-12\t30e-12"]
+} -match glob -result {1 {*unset.tsv line 8: 7 fields, expected 9, none under ratio_p ratio_n}}
+
+test programming-ratio-empty-p {an empty ratio_p fails} -body {
+    programming_error [programming_variant empty_p tt 27 ratio_p {}]
+} -match glob -result {1 {*empty_p.tsv line 6: ratio_p is empty}}
+
+test programming-ratio-empty-n {an empty ratio_n at the end of its line fails} -body {
+    programming_error [programming_variant empty_n ss -20 ratio_n {}]
+} -match glob -result {1 {*empty_n.tsv line 7: ratio_n is empty}}
+
+test programming-ratio-fraction {a ratio of 2.5 fails} -body {
+    programming_error [programming_variant fraction_ratio ss 27 ratio_p 2.5]
+} -match glob -result {1 {*fraction_ratio.tsv line 8: ratio_p "2.5" is not a whole number}}
+
+test programming-ratio-word {a ratio written as a word fails} -body {
+    programming_error [programming_variant word tt -20 ratio_n two]
+} -match glob -result {1 {*word.tsv line 5: ratio_n "two" is not a whole number}}
+
+test programming-ratio-below {ratio 0 is just past the bottom in either column} -body {
+    list [programming_error [programming_variant zero_p tt -20 ratio_p 0]] \
+        [programming_error [programming_variant zero_n tt 27 ratio_n 0]]
+} -match glob -result {{1 {*zero_p.tsv line 5: ratio_p 0 outside 1 to 4}} {1 {*zero_n.tsv line 6: ratio_n 0 outside 1 to 4}}}
+
+test programming-ratio-above {ratio 5 is just past the top in either column} -body {
+    list [programming_error [programming_variant five_p tt 27 ratio_p 5]] \
+        [programming_error [programming_variant five_n tt -20 ratio_n 5]]
+} -match glob -result {{1 {*five_p.tsv line 6: ratio_p 5 outside 1 to 4}} {1 {*five_n.tsv line 5: ratio_n 5 outside 1 to 4}}}
+
+test programming-ratio-negative {a negative ratio fails} -body {
+    programming_error [programming_variant negative ss 110 ratio_p -1]
+} -match glob -result {1 {*negative.tsv line 9: ratio_p -1 outside 1 to 4}}
+
+test programming-ratio-decimal {ratios with leading zeros read as decimal} -body {
+    set table [programming::load [programming_variant padded ss 110 ratio_n 04] [programming_case limits.toml]]
+    list [dict get [programming::lookup $table ss 110] ratio_n] \
+        [programming_error [programming_variant octal ss 110 ratio_n 08]]
+} -match glob -result {4 {1 {*octal.tsv line 9: ratio_n 8 outside 1 to 4}}}
+
+test programming-bits-each {select bits of every ratio} -body {
+    lmap ratio {1 2 3 4} {programming::bits $ratio}
+} -result {{0 0} {0 1} {1 0} {1 1}}
+
+test programming-bits-ends {ratios 0 and 5 have no select bits} -body {
+    lmap ratio {0 5} {list [catch {programming::bits $ratio} message] $message}
+} -result {{1 {programming::bits: ratio 0 outside 1 to 4}} {1 {programming::bits: ratio 5 outside 1 to 4}}}
+
+test programming-bits-garbled {a ratio that is not a whole number has no select bits} -body {
+    lmap ratio {2.5 two {}} {list [catch {programming::bits $ratio} message] $message}
+} -result {{1 {programming::bits: ratio "2.5" is not a whole number}} {1 {programming::bits: ratio "two" is not a whole number}} {1 {programming::bits: ratio is empty}}}
 
 test programming-lookup-missing {a lookup of a temperature not in the table fails} -body {
     set table [programming::load [programming_case table.tsv] [programming_case limits.toml]]

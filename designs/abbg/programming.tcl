@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# programming.tcl : reads the IREF programming table
+# programming.tcl : reads the IREF and bias programming table
 # -----------------------------------------------------------------------------
 
 namespace eval programming {
@@ -9,7 +9,8 @@ namespace eval programming {
     variable hot        110
     variable hot_code   16
     variable tolerance  1e-3
-    variable columns    {process temperature iin code iref low high}
+    variable ratios     {1 4}
+    variable columns    {process temperature iin code iref low high ratio_p ratio_n}
 }
 
 # =============================================================================
@@ -153,21 +154,40 @@ proc programming::load {path limits} {
     foreach line $lines {
         incr number
         set where "$path line $number"
-        set fields [regexp -all -inline {\S+} $line]
-        if {$fields eq "" || [string match #* [lindex $fields 0]]} {
+        set line [string trimright $line " \r"]
+        if {[string trim $line] eq "" || [string match #* [string trim $line]]} {
             continue
         }
+
+        # Fields are split at tabs, not at any white space, so that an empty
+        # field is reported under its own column instead of shifting the rest.
+        set fields {}
+        foreach field [split $line \t] {
+            lappend fields [string trim $field]
+        }
+
         if {!$header} {
             if {$fields ne $columns} {
-                error "programming::load: $where: header is not \"$columns\""
+                set detail {}
+                foreach column $columns {
+                    if {$column ni $fields} {
+                        set detail ", column $column missing"
+                        break
+                    }
+                }
+                error "programming::load: $where: header is not \"$columns\"$detail"
             }
             set header 1
             continue
         }
         if {[llength $fields] != [llength $columns]} {
-            error "programming::load: $where: [llength $fields] fields, expected [llength $columns]"
+            set detail {}
+            if {[llength $fields] < [llength $columns]} {
+                set detail ", none under [lrange $columns [llength $fields] end]"
+            }
+            error "programming::load: $where: [llength $fields] fields, expected [llength $columns]$detail"
         }
-        lassign $fields process temperature iin code iref low high
+        lassign $fields process temperature iin code iref low high ratio_p ratio_n
 
         # numbers
         foreach name {temperature iin iref low high} {
@@ -212,7 +232,17 @@ proc programming::load {path limits} {
         if {$iref < $low || $iref > $high} {
             error "programming::load: $where: iref $iref outside its range $low to $high"
         }
-        dict set table $key [dict create iin $iin code $code iref $iref low $low high $high]
+
+        # bias ratios
+        foreach name {ratio_p ratio_n} {
+            if {[catch {ratio [set $name]} result]} {
+                error "programming::load: $where: $name $result"
+            }
+            set $name $result
+        }
+
+        dict set table $key [dict create iin $iin code $code iref $iref low $low high $high \
+            ratio_p $ratio_p ratio_n $ratio_n]
     }
     if {!$header} {
         error "programming::load: $path has no header"
@@ -236,6 +266,37 @@ proc programming::lookup {table process temperature} {
 }
 
 # =============================================================================
+# Bias ratio
+# =============================================================================
+
+# TEXT as a whole bias ratio within its range, or an error that says what is
+# wrong with it. Leading zeros are dropped so that expr never reads octal.
+proc programming::ratio {text} {
+    variable ratios
+    lassign $ratios lowest highest
+    if {$text eq ""} {
+        error "is empty"
+    }
+    if {![regexp {^(-?)0*([0-9]+)$} $text -> sign digits]} {
+        error "\"$text\" is not a whole number"
+    }
+    set number $sign$digits
+    if {$number < $lowest || $number > $highest} {
+        error "$number outside $lowest to $highest"
+    }
+    return $number
+}
+
+# Select bits {S1 S0} of a bias ratio, which is 1 + S0 + 2 x S1
+proc programming::bits {ratio} {
+    if {[catch {ratio $ratio} number]} {
+        error "programming::bits: ratio $number"
+    }
+    set value [expr {$number - 1}]
+    list [expr {($value >> 1) & 1}] [expr {$value & 1}]
+}
+
+# =============================================================================
 # Command line
 # =============================================================================
 
@@ -249,10 +310,12 @@ proc programming::main {arguments} {
         puts stderr $table
         return 1
     }
-    puts [format "%-8s %6s %10s %5s %11s %11s %11s" process temp iin code iref low high]
+    puts [format "%-8s %6s %10s %5s %11s %11s %11s %7s %7s" \
+        process temp iin code iref low high ratio_p ratio_n]
     dict for {key row} $table {
         dict with row {
-            puts [format "%-8s %6s %10.3g %5d %11.4g %11.4g %11.4g" {*}$key $iin $code $iref $low $high]
+            puts [format "%-8s %6s %10.3g %5d %11.4g %11.4g %11.4g %7d %7d" \
+                {*}$key $iin $code $iref $low $high $ratio_p $ratio_n]
         }
     }
     return 0

@@ -66,13 +66,13 @@ tclsh checks/centroid.tcl build/mag/portil_dacunit_mirror_16_1_2_4_8_16.mag
 
 ## 5 IREF Programming
 
-IREF is programmed for each process corner and temperature of the specification, in `designs/abbg/programming.tsv`. Each line gives IIN, the DAC code, the IREF they give (code x IIN / 1024, for 64 replica units and 16 reference units) and the range of IREF that holds at all three supplies on the extracted island. Benches read the line of their corner's process and temperature. The table is checked against the specification's corners with:
+IREF is programmed for each process corner and temperature of the specification, in `designs/abbg/programming.tsv`. Each line gives IIN, the DAC code, the IREF they give (code x IIN / 1024, for 64 replica units and 16 reference units) and the range of IREF that holds at all three supplies on the extracted island. It also sets the bias ratio of each error amplifier (ratio_p for AP, ratio_n for AN), which is the number of tail units of 16 x IREF switched on, from 1 to 4. The ratio is selected by two bits driven like D[4:0], as 1 + S0 + 2 x S1, and `programming::bits` returns {S1 S0} for a ratio. Benches read the line of their corner's process and temperature. The table is checked against the specification's corners with:
 
 ```sh
 tclsh designs/abbg/programming.tcl designs/abbg/programming.tsv signoff/abbg.limits.toml
 ```
 
-It fails on a missing or second line, a garbled field, a code outside 1 to 31, a code below 16 at 110 °C and an IREF outside its range. The choice of each line is given in "Loop Settling on the Extracted Island", section 2.
+It fails on a missing or second line, a garbled or empty field, a code outside 1 to 31, a code below 16 at 110 °C, an IREF outside its range and a bias ratio that is not a whole number in its range. Fields are separated by tabs. The choice of each line is given in "Loop Settling on the Extracted Island", section 2.
 
 ## 6 Replica Loops
 
