@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# island.tcl : builds the deep n-well island with its load cells
+# island.tcl : builds the deep n-well island with its arrays
 # -----------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -14,14 +14,22 @@ set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/p
 # =============================================================================
 
 # deep n-well
-set width       52500
+set width       101350
 set height      21000
 
-# replica origins, and the replica build's strap slots and ring edges
-set nrep_x      3000
-set prep_x      27200
+# Array origins in one row, each reference on the outer side of its replica.
+# The P arrays are 450 nm further apart because their n-wells need 1.27 um.
+set array_pitch 24200
+set well_pitch  24650
+set nref_x      3000
+set nrep_x      [expr {$nref_x + $array_pitch}]
+set prep_x      [expr {$nrep_x + $array_pitch}]
+set pref_x      [expr {$prep_x + $well_pitch}]
+
+# the replica build's strap slots and ring edges
 set replica_y   7000
 set pitch       1200
+set array_width 21600
 set ring_outer  710
 set ring_middle 505
 set nrep_rows   8800
@@ -30,7 +38,7 @@ set strap_reach 1310
 set slot_of     {S 7 D 8 G 9}
 
 # load cell row: origin of the first tap and the cells along it
-set row_x       14000
+set row_x       [expr {$nrep_x + 11000}]
 set row_y       2500
 set row_cells   {
     sky130_fd_sc_hd__tap_1 0
@@ -42,10 +50,11 @@ set row_cells   {
 }
 set taps        {0 1840 3220 5980}
 
-# substrate ring and pins
+# substrate ring, pins and the supply bar under the island
 set substrate_gap 1000
 set pin_edge      2600
 set strap         260
+set supply_drop   1000
 
 proc um {nm} { return [format %.3f [expr {$nm / 1000.0}]] }
 
@@ -63,14 +72,32 @@ proc contact {type x y} {
     portil::paint_nm $type [expr {$x - 85}] [expr {$y - 85}] [expr {$x + 85}] [expr {$y + 85}]
 }
 
+# Drain, gate and bulk straps of the array at ORIGIN, all up to the top
+# edge, with the bulk strap dropped onto its ring and the island ring at
+# ISLAND_Y. A reference gets the same straps as its replica, pins or not,
+# so that both drains see the same wiring.
+proc top_straps {origin rows island_y top} {
+    global replica_y strap_reach strap ring_middle
+    set high [expr {$replica_y + $rows + $strap_reach}]
+    foreach net {D G} {
+        vertical [strap_x $origin $net] [expr {$high - $strap}] $top
+    }
+    set bulk [expr {$origin + 3000}]
+    set ring_top [expr {$replica_y + $rows + $ring_middle}]
+    vertical $bulk [expr {$ring_top - 160}] $top
+    portil::via $bulk $ring_top
+    portil::via $bulk $island_y
+    return $bulk
+}
+
 # =============================================================================
 # Island
 # =============================================================================
 
 proc island {} {
-    global width height nrep_x prep_x replica_y ring_outer ring_middle
+    global width height nref_x nrep_x prep_x pref_x replica_y array_width ring_outer
     global nrep_rows prep_rows strap_reach row_x row_y row_cells taps
-    global substrate_gap pin_edge strap created
+    global substrate_gap pin_edge strap supply_drop created
 
     set dnw  [portil::dnw_island [list 0 0 [um $width] [um $height]]]
     set ring_box [list -$substrate_gap -$substrate_gap [expr {$width + $substrate_gap}] [expr {$height + $substrate_gap}]]
@@ -86,8 +113,9 @@ proc island {} {
     load portil_island
     portil::place $dnw 0 0
     portil::place $ring [um -$substrate_gap] [um -$substrate_gap]
-    portil::place portil_nrep [um $nrep_x] [um $replica_y]
-    portil::place portil_prep [um $prep_x] [um $replica_y]
+    foreach {cell x} [list portil_nrep $nref_x portil_nrep $nrep_x portil_prep $prep_x portil_prep $pref_x] {
+        portil::place $cell [um $x] [um $replica_y]
+    }
     foreach {cell offset} $row_cells {
         portil::place $cell [um [expr {$row_x + $offset}]] [um $row_y]
     }
@@ -106,9 +134,11 @@ proc island {} {
     portil::paint_nm metal1 $prep_corner [expr {$row_y + 1840}] [expr {$prep_corner + 400}] [expr {$replica_y - 400}]
     portil::paint_nm metal1 $ptap_inner [expr {$row_y + 400}] [expr {$row_x + 6440}] [expr {$row_y + 670}]
 
-    # N replica ring to the island p+ ring
+    # N reference ring to the island p+ ring, N replica ring to the reference's
     set nrep_middle [expr {$replica_y + $nrep_rows / 2}]
-    portil::paint_nm metal1 [expr {$ptap_inner - $band}] [expr {$nrep_middle - 400}] [expr {$nrep_x - $ring_outer + $band}] [expr {$nrep_middle + 400}]
+    set nref_right  [expr {$nref_x + $array_width + $ring_outer}]
+    portil::paint_nm metal1 [expr {$ptap_inner - $band}] [expr {$nrep_middle - 400}] [expr {$nref_x - $ring_outer + $band}] [expr {$nrep_middle + 400}]
+    portil::paint_nm metal1 [expr {$nref_right - $band}] [expr {$nrep_middle - 400}] [expr {$nrep_x - $ring_outer + $band}] [expr {$nrep_middle + 400}]
 
     # load row ground to the N replica source strap
     set nrep_source [strap_x $nrep_x S]
@@ -117,10 +147,27 @@ proc island {} {
 
     # sources and load cell pins leave below
     set replica_low [expr {$replica_y - $strap_reach}]
+    set substrate_low [expr {-$substrate_gap - $band / 2}]
     vertical $nrep_source $bottom $replica_low
-    portil::via $nrep_source [expr {-$substrate_gap - $band / 2}]
+    portil::via $nrep_source $substrate_low
     set prep_source [strap_x $prep_x S]
     vertical $prep_source $bottom $replica_low
+
+    # N reference source onto the substrate ring, which is VSS
+    set nref_source [strap_x $nref_x S]
+    vertical $nref_source [expr {$substrate_low - 160}] $replica_low
+    portil::via $nref_source $substrate_low
+
+    # P reference source and gate on a VDD bar under the island, rising
+    # between the P arrays
+    set supply_y [expr {-$substrate_gap - $band - $supply_drop}]
+    set pref_source [strap_x $pref_x S]
+    set riser [expr {($prep_x + $array_width + $pref_x) / 2}]
+    portil::paint_nm metal1 [expr {$prep_source - 160}] [expr {$supply_y - 150}] [expr {$pref_source + 160}] [expr {$supply_y + 150}]
+    vertical $pref_source [expr {$supply_y - 160}] $replica_low
+    foreach x [list $prep_source $riser $pref_source] {
+        portil::via $x $supply_y
+    }
 
     set cell_pins [list \
         A1    [expr {$row_x + 945}]  [expr {$row_y + 1190}] \
@@ -141,24 +188,12 @@ proc island {} {
     }
 
     # drains, gates and bulks leave above
-    set nrep_high [expr {$replica_y + $nrep_rows + $strap_reach}]
-    set prep_high [expr {$replica_y + $prep_rows + $strap_reach}]
-    foreach net {D G} {
-        vertical [strap_x $nrep_x $net] [expr {$nrep_high - $strap}] $top
-        vertical [strap_x $prep_x $net] [expr {$prep_high - $strap}] $top
-    }
-
-    set bulk_n [expr {$nrep_x + 3000}]
-    set nrep_ring_top [expr {$replica_y + $nrep_rows + $ring_middle}]
-    vertical $bulk_n [expr {$nrep_ring_top - 160}] $top
-    portil::via $bulk_n $nrep_ring_top
-    portil::via $bulk_n [expr {$height - $ptap_middle}]
-
-    set bulk_p [expr {$prep_x + 3000}]
-    set prep_ring_top [expr {$replica_y + $prep_rows + $ring_middle}]
-    vertical $bulk_p [expr {$prep_ring_top - 160}] $top
-    portil::via $bulk_p $prep_ring_top
-    portil::via $bulk_p [expr {$height - $ntap_middle}]
+    set island_ptap [expr {$height - $ptap_middle}]
+    set island_ntap [expr {$height - $ntap_middle}]
+    top_straps $nref_x $nrep_rows $island_ptap $top
+    set bulk_n [top_straps $nrep_x $nrep_rows $island_ptap $top]
+    set bulk_p [top_straps $prep_x $prep_rows $island_ntap $top]
+    top_straps $pref_x $prep_rows $island_ntap $top
 
     # gates joined above the substrate ring
     set gate_n [strap_x $nrep_x G]
@@ -168,14 +203,25 @@ proc island {} {
     portil::via $gate_n $gate_y
     portil::via $gate_p $gate_y
 
+    # Reference gates: N onto the substrate ring, P onto the riser. The P
+    # bar comes from the left so that it crosses DPREF and the bulk strap as
+    # the VREF bar crosses DP.
+    portil::via [strap_x $nref_x G] [expr {$height + $substrate_gap + $band / 2}]
+    set gate_pref [strap_x $pref_x G]
+    vertical $riser [expr {$supply_y - 160}] [expr {$gate_y + 160}]
+    portil::paint_nm metal1 [expr {$riser - 160}] [expr {$gate_y - 150}] [expr {$gate_pref + 160}] [expr {$gate_y + 150}]
+    portil::via $riser $gate_y
+    portil::via $gate_pref $gate_y
+
     # ports
     set index 1
     set port_x [dict merge [dict create \
         VBULKP $bulk_p VBULKN $bulk_n VDD $prep_source VSS $nrep_source VREF $gate_n \
-        DP [strap_x $prep_x D] DN [strap_x $nrep_x D]] $cell_x]
-    foreach name {VBULKP VBULKN VDD VSS VREF DP DN A1 Y1 VPWR1 A4 Y4 VPWR4} {
+        DP [strap_x $prep_x D] DN [strap_x $nrep_x D] \
+        DPREF [strap_x $pref_x D] DNREF [strap_x $nref_x D]] $cell_x]
+    foreach name {VBULKP VBULKN VDD VSS VREF DP DN DPREF DNREF A1 Y1 VPWR1 A4 Y4 VPWR4} {
         set x [dict get $port_x $name]
-        set y [expr {$name in {VBULKP VBULKN VREF DP DN} ? $top - $strap : $bottom}]
+        set y [expr {$name in {VBULKP VBULKN VREF DP DN DPREF DNREF} ? $top - $strap : $bottom}]
         portil::pin $name metal2 [expr {$x - $strap / 2}] $y [expr {$x + $strap / 2}] [expr {$y + $strap}] $index
         incr index
     }
