@@ -51,6 +51,8 @@ vswun   swun    0      1
 
 .control
 set noaskquit
+* OMP_NUM_THREADS=1 alone left a second thread in the transients
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt = 10
