@@ -127,8 +127,9 @@ proc run::figures {folder point iref} {
     return $result
 }
 
+# VALUE in pA, with a zero that ngspice gives as -0 shown as 0
 proc run::picoamperes {value} {
-    format %.3g [expr {$value * 1e12}]
+    format %.3g [expr {$value * 1e12 + 0.0}]
 }
 
 # Markdown tables of the figures of every point in FIGURES
@@ -154,7 +155,7 @@ proc run::tables {figures} {
         set p_reverse [expr {[lindex [dict get $result p_reverse] 0] - $supply}]
         lappend lines [format "| %s | %.1f | %.3f | %.3f | %.3f | %.3f, %.3f | %.3f, %.3f | %s |" $point $p_forward $p_reverse \
             [lindex [dict get $result n_forward] 0] [lindex [dict get $result n_reverse] 0] \
-            {*}[lrange [dict get $result p_levels] 0 1] {*}[lrange [dict get $result n_levels] 0 1] \
+            {*}[lmap value [concat [lrange [dict get $result p_levels] 0 1] [lrange [dict get $result n_levels] 0 1]] {expr {abs($value) < 5e-4 ? 0.0 : $value}}] \
             [expr {[llength $misses] ? [join $misses {, }] : "none"}]]
     }
     lappend lines ""
