@@ -6,6 +6,7 @@
 .include "@NETLIST@"
 .param iref  = @IREF@
 .param vssbb = @VSSBB@
+.param sp0   = @SP0@ sp1 = @SP1@ sn0 = @SN0@ sn1 = @SN1@
 
 * ideal bench sources
 .include "@SOURCES@"
@@ -16,9 +17,10 @@ ven     en      0  {vdd}
 * the loop gain as minus the amplifier's share of it over the bulk
 * network's, which holds while the amplifier's output impedance is far
 * above the bulk network's.
-xi      vbulkp vbulkn vdd vss vref dp dn a1 y1 vpwr1 a4 y4 vpwr4 portil_island
-xp      outp vbulkp dp ibp vref vdd vss vddbb portil_loop_p
-xn      outn vbulkn dn ibn vref vdd vss vddbb vssbb portil_loop_n
+xi      vbulkp vbulkn vdd vss vref dp dn dpref dnref a1 y1 vpwr1 a4 y4 vpwr4
++ portil_island
+xp      outp vbulkp dp dpref ibp sp0 sp1 vref vdd vss vddbb portil_loop_p
+xn      outn vbulkn dn dnref ibn sn0 sn1 vref vdd vss vddbb vssbb portil_loop_n
 xh      en vbulkp vbulkn vdd vss vddbb vssbb portil_hold
 vprobep outp    vbulkp 0
 vproben outn    vbulkn 0

@@ -65,6 +65,24 @@ proc replica::iref {corner} {
     dict get [programming::lookup $table [dict get $corner process] [dict get $corner temperature]] iref
 }
 
+# Values of the bias selection bits of CORNER, as @SP0@ @SP1@ @SN0@ @SN1@
+# pairs for ngspice::fill; the ratios come from the programming table
+# unless CORNER holds ratio_p or ratio_n
+proc replica::selection {corner} {
+    variable root
+    set table [programming::load [file join $root designs abbg programming.tsv] \
+        [file join $root signoff abbg.limits.toml]]
+    set line [programming::lookup $table [dict get $corner process] [dict get $corner temperature]]
+    set values {}
+    foreach side {p n} {
+        set ratio [expr {[dict exists $corner ratio_$side] ? [dict get $corner ratio_$side] : [dict get $line ratio_$side]}]
+        lassign [programming::bits $ratio] high low
+        set key [string toupper $side]
+        lappend values @S${key}0@ [expr {$low ? "{vdd}" : 0}] @S${key}1@ [expr {$high ? "{vdd}" : 0}]
+    }
+    return $values
+}
+
 # NETLIST and every file that it includes, at any depth
 proc replica::included {netlist} {
     set found {}
@@ -157,7 +175,7 @@ proc replica::deck {name corner iref} {
     set output [file join $folder $name]
     set values [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
         @IREF@ [format %.6e $iref] @VSSBB@ $vssbb @SOURCES@ [file join $here sources.sp] \
-        @OUTPUT@ $output]
+        @OUTPUT@ $output {*}[selection $corner]]
     if {$name eq "loops"} {
         lassign [probe [dict get $corner netlist]] path junction
         lappend values @PROBE@ $path @JUNCTION@ $junction

@@ -164,3 +164,23 @@ test replica-main-environment {the bench exits non-zero when the corner is missi
     set code
 } -result 1 -errorOutput {loops bench: replica::corner: SIGNOFF_PROCESS is not set
 }
+
+# -----------------------------------------------------------------------------
+# Bias selection bits
+# -----------------------------------------------------------------------------
+
+test replica-selection-ratios {each ratio sets its two bits, P and N apart} -body {
+    list \
+        [replica::selection {process tt temperature 27 ratio_p 2 ratio_n 3}] \
+        [replica::selection {process ss temperature -20 ratio_p 4 ratio_n 1}]
+} -result {{@SP0@ {{vdd}} @SP1@ 0 @SN0@ 0 @SN1@ {{vdd}}} {@SP0@ {{vdd}} @SP1@ {{vdd}} @SN0@ 0 @SN1@ 0}}
+
+test replica-selection-range {a ratio just past either end fails} -body {
+    list \
+        [catch {replica::selection {process tt temperature 27 ratio_p 5 ratio_n 4}}] \
+        [catch {replica::selection {process tt temperature 27 ratio_p 1 ratio_n 0}}]
+} -result {1 1}
+
+test replica-selection-corner {a corner that the table lacks fails} -body {
+    catch {replica::selection {process nokit temperature 27}}
+} -result 1

@@ -1,16 +1,14 @@
 * -----------------------------------------------------------------------------
-* portil_loop_n.spice : N loop amplifier, reference array and capacitor
+* portil_loop_n.spice : N loop amplifier and bulk capacitor
 * -----------------------------------------------------------------------------
 
 * AMP is the amplifier output and BULK the bulk network. portil_loops joins
-* them; the loop bench breaks the loop between them.
-.subckt portil_loop_n AMP BULK DN IB VREF VDD VSS VDDBB VSSBB
-
-* reference array, off, on the bulk of the replica
-XR      REF VSS VSS BULK portil_nrep
+* them; the loop bench breaks the loop between them. REF is the drain of the
+* island's off reference array on the same bulk.
+.subckt portil_loop_n AMP BULK DN REF IB S0 S1 VREF VDD VSS VDDBB VSSBB
 
 * amplifier
-XA      AMP DN REF ZERO IB VREF VDD VSS VDDBB VSSBB portil_an
+XA      AMP DN REF ZERO IB S0 S1 VREF VDD VSS VDDBB VSSBB portil_an
 
 * bulk capacitor, 2 x 27 x 27 um, top plate on the bulk
 XC1     BULK ZERO sky130_fd_pr__cap_mim_m3_1 w=27 l=27

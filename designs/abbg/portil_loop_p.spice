@@ -1,16 +1,14 @@
 * -----------------------------------------------------------------------------
-* portil_loop_p.spice : P loop amplifier, reference array and capacitor
+* portil_loop_p.spice : P loop amplifier and bulk capacitor
 * -----------------------------------------------------------------------------
 
 * AMP is the amplifier output and BULK the bulk network. portil_loops joins
-* them; the loop bench breaks the loop between them.
-.subckt portil_loop_p AMP BULK DP IB VREF VDD VSS VDDBB
-
-* reference array, off, on the bulk of the replica
-XR      REF VDD VDD BULK portil_prep
+* them; the loop bench breaks the loop between them. REF is the drain of the
+* island's off reference array on the same bulk.
+.subckt portil_loop_p AMP BULK DP REF IB S0 S1 VREF VDD VSS VDDBB
 
 * amplifier
-XA      AMP DP REF ZERO IB VREF VSS VDDBB portil_ap
+XA      AMP DP REF ZERO IB S0 S1 VREF VDD VSS VDDBB portil_ap
 
 * bulk capacitor, 2 x 27 x 27 um, top plate on the bulk
 XC1     BULK ZERO sky130_fd_pr__cap_mim_m3_1 w=27 l=27

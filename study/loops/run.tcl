@@ -1,11 +1,16 @@
 # -----------------------------------------------------------------------------
 # run.tcl : loops study over the 27 points of the range
 # -----------------------------------------------------------------------------
-# usage: tclsh study/loops/run.tcl FOLDER ISLAND PREP NREP [--no-transients]
+# usage: tclsh study/loops/run.tcl FOLDER ISLAND PREP NREP [--ratios P N]
+#            [--releases LENGTH] [--no-transients]
 #        ISLAND, PREP and NREP are the netlists of portil_island, portil_prep
-#        and portil_nrep, schematic or extracted.
+#        and portil_nrep, schematic or extracted. --ratios sets both bias
+#        ratios in place of the programming table's. --releases adds a
+#        release from the hold at every supply and ends each transient by
+#        LENGTH seconds.
 #        tclsh study/loops/run.tcl --voltage POINT_FOLDER
 #        tclsh study/loops/run.tcl --tables FOLDER
+#        tclsh study/loops/run.tcl --tolerance POINT_FOLDER ...
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches replica.tcl]
 
@@ -89,12 +94,40 @@ proc loops::voltage {folder} {
     ngspice::fill [file join $here voltage.sp] $output.sp [list \
         @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
         @IREF@ [format %.6e $iref] @VSSBB@ $replica::vssbb @SOURCES@ [file join $replica::here sources.sp] \
-        @OUTPUT@ $output]
+        @OUTPUT@ $output {*}[replica::selection $corner]]
     ngspice::batch [list $output.sp] 1
     set columns [dict get $replica::columns loop]
     set current [ngspice::read_table [file join $folder loop_p.txt] $columns 10]
     set voltage [ngspice::read_table ${output}_p.txt $columns 10]
     list [replica::margin $current] [replica::margin [combine $current $voltage]]
+}
+
+# Inverter output of the loops deck of the point in FOLDER at the default
+# tolerance and again at abstol 1e-16, as {default tight} in volts
+proc loops::tolerance {folder} {
+    set deck [file join $folder loops.sp]
+    set output [file join $folder loops]
+    if {![file isfile $deck] || ![file isfile $output]} {
+        error "loops::tolerance: no loops run in $folder"
+    }
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set tight [file join $folder loops_abstol]
+    set moved [string map [list "> $output\n" "> $tight\n" ">> $output\n" ">> $tight\n"] $text]
+    if {$moved eq $text || ![regsub -line {^(\.param iref.*)$} $moved "\\1\n.option abstol=1e-16" text]} {
+        error "loops::tolerance: $deck is not a loops deck"
+    }
+    set channel [open $tight.sp w]
+    puts -nonewline $channel $text
+    close $channel
+    ngspice::batch [list $tight.sp] 1
+    set columns [dict get $replica::columns loops]
+    set found {}
+    foreach path [list $output $tight] {
+        lappend found [lindex [ngspice::read_table $path $columns 1] 0 0]
+    }
+    return $found
 }
 
 # =============================================================================
@@ -124,7 +157,7 @@ proc loops::netlist {path islands} {
         set pdk $::env(PDK_ROOT)
     }
     set files [list $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice {*}$islands]
-    foreach cell {portil_loops portil_loop_p portil_loop_n portil_ap portil_an portil_hold} {
+    foreach cell {portil_loops portil_loop_p portil_loop_n portil_ap portil_an portil_limit_p portil_limit_n portil_hold} {
         lappend files [file join $root designs abbg $cell.spice]
     }
     set channel [open $path w]
@@ -132,8 +165,55 @@ proc loops::netlist {path islands} {
     close $channel
 }
 
-# Transient of MODE (step or release) at CORNER, as {settle_p settle_n peak_p peak_n}
-proc loops::transient {corner iref mode finish} {
+# Overshoot past FINAL in the direction of travel, the count of passes
+# across FINAL by more than 1% of the travel, and the extremes, of ROWS
+# {time value} from EDGE on
+proc loops::excursion {rows final edge} {
+    if {![string is double -strict $final] || ![string is double -strict $edge]} {
+        error "loops::excursion: final \"$final\" and edge \"$edge\" must be numbers"
+    }
+    set values {}
+    foreach row $rows {
+        lassign $row time value
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "loops::excursion: row \"$row\" is not two numbers"
+        }
+        if {$time >= $edge} {
+            lappend values $value
+        }
+    }
+    if {![llength $values]} {
+        error "loops::excursion: no samples at or after $edge s"
+    }
+    set start [lindex $values 0]
+    set travel [expr {abs($final - $start)}]
+    if {$travel == 0} {
+        error "loops::excursion: no travel, the run starts at its final value $final"
+    }
+    set direction [expr {$final > $start ? 1.0 : -1.0}]
+    set band [expr {0.01 * $travel}]
+    set overshoot 0.0
+    set passes 0
+    set side -1
+    foreach value $values {
+        set beyond [expr {$direction * ($value - $final)}]
+        set overshoot [expr {max($overshoot, $beyond)}]
+        if {$beyond > $band && $side < 0} {
+            set side 1
+            incr passes
+        } elseif {$beyond < -$band && $side > 0} {
+            set side -1
+            incr passes
+        }
+    }
+    dict create overshoot $overshoot passes $passes travel $travel \
+        low [tcl::mathfunc::min {*}$values] high [tcl::mathfunc::max {*}$values]
+}
+
+# Transient of MODE (step or release) at CORNER, as a dict of settle times,
+# peak amplifier currents, overshoots, passes and extremes of each bulk and
+# drain
+proc loops::transient {corner iref mode finish {seed {}}} {
     variable here
     set folder [dict get $corner folder]
     set output [file join $folder $mode]
@@ -144,40 +224,64 @@ proc loops::transient {corner iref mode finish} {
         set step [format %.6e [expr {6.4 * $iref}]]
         set source [join [list \
             "ven     en      0  {vdd}" \
-            "istepp  dp      0  dc 0 pulse(0 $step $edge $rise $rise 1e3 2e3)" \
-            "istepn  0       dn dc 0 pulse(0 $step $edge $rise $rise 1e3 2e3)"] \n]
-        set final "alter istepp dc = $step\nalter istepn dc = $step"
+            "vstep   step    0  dc 0 pulse(0 1 $edge $rise $rise 1e3 2e3)" \
+            "bstepp  dp      0  i = $step * v(step) * tanh(v(dp) / 0.025)" \
+            "bstepn  vdd     dn i = $step * v(step) * tanh((v(vdd) - v(dn)) / 0.025)"] \n]
+        set final "alter vstep dc = 1\nalter vstep pulse = \[ 1 1 0 1e-9 1e-9 1 2 \]"
     } else {
         set source "ven     en      0  dc 0 pwl(0 0 $edge 0 [expr {$edge + $rise}] $vdd)"
-        set final "alter ven dc = $vdd"
+        set final "alter ven dc = $vdd\nalter ven pwl = \[ 0 $vdd 1 $vdd \]"
+    }
+
+    # The operating point keeps a source's waveform unless both its dc value
+    # and its waveform are altered. It starts from the loops bench's bulks.
+    if {[llength $seed]} {
+        lassign $seed bulkp bulkn
+        append source "\n.nodeset v(vbulkp)=$bulkp v(vbulkn)=$bulkn"
     }
     set deck [file join $folder $mode.sp]
     ngspice::fill [file join $here transient.sp] $deck [list \
         @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
         @IREF@ [format %.6e $iref] @VSSBB@ $replica::vssbb @SOURCES@ [file join $replica::here sources.sp] \
-        @MODE@ $source @FINAL@ $final \
+        @MODE@ $source @FINAL@ $final {*}[replica::selection $corner] \
         @STEP@ [format %.4e [expr {$finish / 4000.0}]] @FINISH@ [format %.4e $finish] \
         @MAXSTEP@ [format %.4e [expr {$finish / 1000.0}]] @OUTPUT@ $output]
     ngspice::batch [list $deck] 1
 
     set final [lindex [ngspice::read_table ${output}_final.txt {vbulkp vbulkn} 1] 0]
-    set found {}
-    foreach column {vbulkp vbulkn} value $final {
+    set bulks [ngspice::read_table ${output}_tran.txt {time vbulkp vbulkn} 10]
+    set found [dict create length $finish]
+    foreach column {vbulkp vbulkn} value $final index {1 2} side {p n} {
         if {[catch {settle::step_time ${output}_tran.txt $column $value $edge} time]} {
-            lappend found unsettled
+            dict set found settle_$side unsettled
         } else {
-            lappend found $time
+            dict set found settle_$side $time
+        }
+        set rows [lmap row $bulks {list [lindex $row 0] [lindex $row $index]}]
+        dict for {key figure} [excursion $rows $value $edge] {
+            dict set found ${column}_$key $figure
         }
     }
+    foreach column {dp dn} index {1 2} {
+        set values {}
+        foreach row [ngspice::read_table ${output}_drain.txt {time dp dn} 10] {
+            if {[lindex $row 0] >= $edge} {
+                lappend values [lindex $row $index]
+            }
+        }
+        dict set found ${column}_low [tcl::mathfunc::min {*}$values]
+        dict set found ${column}_high [tcl::mathfunc::max {*}$values]
+    }
     set peaks {0.0 0.0}
-    set times [lmap row [ngspice::read_table ${output}_tran.txt {time vbulkp vbulkn} 10] {lindex $row 0}]
     foreach row [ngspice::read_table ${output}_current.txt {time ip in} 10] {
         if {[lindex $row 0] >= $edge} {
             lset peaks 0 [expr {max([lindex $peaks 0], abs([lindex $row 1]))}]
             lset peaks 1 [expr {max([lindex $peaks 1], abs([lindex $row 2]))}]
         }
     }
-    concat $found $peaks
+    dict set found peak_p [lindex $peaks 0]
+    dict set found peak_n [lindex $peaks 1]
+    return $found
 }
 
 # Loops, loop and transient figures of the point in FOLDER, written to its result.tcl
@@ -186,9 +290,15 @@ proc loops::point {folder} {
     variable longest
     variable shortest
     set transients 1
+    set ratios {}
+    set releases 0
     source [file join $folder point.tcl]
     set corner [dict create process $process temperature $temperature vdd $supply vddbb 3.3 \
         header [file join $folder header.spice] netlist [file join $folder netlist.spice] folder $folder]
+    if {[llength $ratios]} {
+        dict set corner ratio_p [lindex $ratios 0]
+        dict set corner ratio_n [lindex $ratios 1]
+    }
     set iref [replica::iref $corner]
 
     set output [replica::deck loops $corner $iref]
@@ -226,16 +336,25 @@ proc loops::point {folder} {
     set modes {}
     if {$transients} {
         lappend modes step
-        if {$supply == 0.8} {
+        if {$supply == 0.8 || $releases} {
             lappend modes release
         }
     }
     foreach mode $modes {
-        lassign [transient $corner $iref $mode $finish] settle_p settle_n peak_p peak_n
-        dict set result ${mode}_p_us [expr {$settle_p eq "unsettled" ? "unsettled" : 1e6 * $settle_p}]
-        dict set result ${mode}_n_us [expr {$settle_n eq "unsettled" ? "unsettled" : 1e6 * $settle_n}]
-        dict set result ${mode}_peak_p_na [expr {1e9 * $peak_p}]
-        dict set result ${mode}_peak_n_na [expr {1e9 * $peak_n}]
+        set found [transient $corner $iref $mode $finish [list [dict get $result vbulkp_v] [dict get $result vbulkn_v]]]
+        foreach side {p n} {
+            set settle [dict get $found settle_$side]
+            dict set result ${mode}_${side}_us [expr {$settle eq "unsettled" ? "unsettled" : 1e6 * $settle}]
+            dict set result ${mode}_peak_${side}_na [expr {1e9 * [dict get $found peak_$side]}]
+        }
+        dict set result ${mode}_length_us [expr {1e6 * $finish}]
+        foreach column {vbulkp vbulkn} {
+            dict set result ${mode}_${column}_overshoot_mv [expr {1e3 * [dict get $found ${column}_overshoot]}]
+            dict set result ${mode}_${column}_passes [dict get $found ${column}_passes]
+        }
+        foreach name {vbulkp_low vbulkp_high vbulkn_low vbulkn_high dp_low dp_high dn_low dn_high} {
+            dict set result ${mode}_${name}_v [dict get $found $name]
+        }
         set channel [open [file join $folder result.tcl] w]
         puts $channel [list set result $result]
         close $channel
@@ -298,6 +417,30 @@ proc loops::tables {results} {
         }
         lappend lines "| [join $cells { | }] |"
     }
+
+    # excursions, where the transients recorded them
+    set header "| Point | Mode | Length (us) | Over P (mV) | Passes P | Over N (mV) | Passes N | VBULKP (V) | VBULKN (V) | DP (V) | DN (V) |"
+    set excursions {}
+    foreach entry $results {
+        lassign $entry point figures
+        foreach mode {release step} {
+            if {![dict exists $figures ${mode}_length_us]} {
+                continue
+            }
+            set cells [list $point $mode [number [dict get $figures ${mode}_length_us] %.4g]]
+            foreach column {vbulkp vbulkn} {
+                lappend cells [number [dict get $figures ${mode}_${column}_overshoot_mv] %.1f]
+                lappend cells [dict get $figures ${mode}_${column}_passes]
+            }
+            foreach column {vbulkp vbulkn dp dn} {
+                lappend cells [format "%.3f to %.3f" [dict get $figures ${mode}_${column}_low_v] [dict get $figures ${mode}_${column}_high_v]]
+            }
+            lappend excursions "| [join $cells { | }] |"
+        }
+    }
+    if {[llength $excursions]} {
+        lappend lines "" $header "|---|---|---|---|---|---|---|---|---|---|---|" {*}$excursions
+    }
     join $lines \n
 }
 
@@ -326,6 +469,18 @@ proc loops::main {arguments} {
         puts [format "current: %.6g Hz %.2f degrees; combined: %.6g Hz %.2f degrees" {*}$current {*}$combined]
         return 0
     }
+    if {[lindex $arguments 0] eq "--tolerance"} {
+        foreach folder [lrange $arguments 1 end] {
+            if {[catch {tolerance [file normalize $folder]} found]} {
+                puts stderr $found
+                return 1
+            }
+            lassign $found default tight
+            puts [format "%s: y1 %.7f V at the default abstol, %.7f V at 1e-16, difference %.2f uV" \
+                [file tail $folder] $default $tight [expr {1e6 * ($tight - $default)}]]
+        }
+        return 0
+    }
     if {[lindex $arguments 0] eq "--tables"} {
         set folder [lindex $arguments 1]
         set channel [open [file join $folder summary.txt]]
@@ -337,12 +492,37 @@ proc loops::main {arguments} {
         return 0
     }
     set transients 1
+    set ratios {}
+    set releases 0
+    set length {}
+    set index [lsearch -exact $arguments --releases]
+    if {$index >= 0} {
+        set length [lindex $arguments $index+1]
+        set arguments [lreplace $arguments $index $index+1]
+        if {![string is double -strict $length] || $length <= 0} {
+            puts stderr "run.tcl: --releases takes the longest run in seconds, not \"$length\""
+            return 2
+        }
+        set releases 1
+    }
+    set index [lsearch -exact $arguments --ratios]
+    if {$index >= 0} {
+        set ratios [lrange $arguments $index+1 $index+2]
+        set arguments [lreplace $arguments $index $index+2]
+        foreach ratio $ratios {
+            programming::bits $ratio
+        }
+        if {[llength $ratios] != 2} {
+            puts stderr "run.tcl: --ratios takes the P and N bias ratios"
+            return 2
+        }
+    }
     if {[lindex $arguments end] eq "--no-transients"} {
         set transients 0
         set arguments [lrange $arguments 0 end-1]
     }
     if {[llength $arguments] != 4} {
-        puts stderr "usage: tclsh run.tcl FOLDER ISLAND PREP NREP \[--no-transients\]"
+        puts stderr "usage: tclsh run.tcl FOLDER ISLAND PREP NREP \[--ratios P N\] \[--releases LENGTH\] \[--no-transients\]"
         return 2
     }
     set folder [file normalize [lindex $arguments 0]]
@@ -366,6 +546,11 @@ proc loops::main {arguments} {
                 puts $channel [list set temperature $temperature]
                 puts $channel [list set supply $supply]
                 puts $channel [list set transients $transients]
+                puts $channel [list set ratios $ratios]
+                puts $channel [list set releases $releases]
+                if {$releases} {
+                    puts $channel [list set longest $length]
+                }
                 close $channel
                 file delete [file join $point result.tcl]
                 lappend points $point
