@@ -199,15 +199,65 @@ The loops moved to form b of the settle study (a matched off array on each ampli
    * - DR24
      - At the -20 °C rows the default abstol of 1 pA and the gmin of 1e-15 S (about 0.8 fA a P off unit) are near the reference pseudo-resistors' 1.6 and 3.2 x IREF, so the simulated DPREF and DNREF offsets carry a tolerance term.
      - major
-     - Not run here. gmin stays at the plan's 1e-15 in every bench. A rerun of the cold rows at a tighter abstol is open.
-     - pending row ``portil:review:cold_tolerance``.
+     - Does not change a verdict. gmin stays at the plan's 1e-15 in every bench. At abstol 1e-16 the inv_1 output moved by at most 28 uV at the six cold points of run L3.
+     - loops study, run L3, section 10.
    * - DR25
      - A cross-coupled level shifter with a 2/0.5 um thick nfet input cannot flip against a 0.42/4 um thick pfet at ss -20 °C 0.72 V.
      - minor
-     - Not shown for the sizes built (50/0.5 um inputs against 0.42/20 um loads). The hold was released only at 0.8 V and not at ss -20 °C 0.72 V.
-     - pending row ``portil:review:hold_cold``.
+     - Does not hold for the sizes built (50/0.5 um inputs against 0.42/20 um loads): in run L3 the hold let both bulks go at ss -20 °C 0.72 V.
+     - loops study, run L3: the release at ss -20 °C 0.72 V, where the hold let both bulks go (section 9).
    * - DR26
      - A lower plate node shared by both bulk capacitors would couple the slew of one bulk into the other.
      - minor
      - Does not hold: each loop has its own lower plate node and pseudo-resistor.
      - ``designs/abbg/portil_loop_p.spice`` and ``portil_loop_n.spice``.
+
+6 Review of the Loops' Large-Signal Path
+========================================
+
+Released from the hold on the extracted island, the loops of section 5 rang and left the body range. The plan was revised for it (Portil Architecture, sections 4.1 to 4.6 and 7.2), and the revision was reviewed by one independent review, which was given the requirements, the plan and those measurements, ran its own ngspice decks at schematic level, extracted nothing and did not run signoff. Its findings are listed below with what was built here and the run of "Replica Loops at Transistor Level" (run L3, on the extracted island of this layout), of "Bulk Limits of the Error Amplifiers" (run B2) or the pending row that covers each. The same review answered DR24 with abstol 1e-16 at tt and ss -20 °C 0.8 V (0.4 and 1.0 uV on the inv_1 output), and run L3 repeated it at the six cold points of this revision (at most 28 uV). DR25 is answered by L3's release at ss -20 °C 0.72 V, where the hold let both bulks go.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - DR27
+     - Released on the extracted island at tt 27 °C 0.8 V, the loops ring with a period of about 0.9 ms, because the comparator-switched slew current drives the bulk volts past its value before the drain swings back from the rail.
+     - critical
+     - Holds in part. The slew current is 512 x IREF from copies of the bias, switched by comparators at 8 to 1, and while either is tripped thin followers hold both drains within about UT asinh(imbalance / 8 x IREF) of VREF. In L3 no release rings for long, and the tt 27 °C 0.8 V release settles in 211 us (P) and 77 us (N), but 10 of 27 releases pass their final value more than once by over 1% of the travel.
+     - loops study, run L3, sections 8 and 9; pending row ``portil:review:large_signal``.
+   * - DR28
+     - Every warm row leaves the body range on release: VBULKP falls to 0.29 to 0.52 V and rises to 3.3 V, VBULKN falls to -1.93 V and rises to +0.48 V.
+     - critical
+     - Fixed. Each amplifier stops its pull-up and pull-down, slew included, by series switches driven from ``portil_limit_p`` or ``portil_limit_n``. The four trips lie inside their bands at 26 of 27 points (B2), and every release of L3 keeps VBULKP between VDD - 0.055 V and 2.475 V and VBULKN between -1.392 and +0.006 V. The P limit cell draws 8.8 to 41% of AP's own current.
+     - limits study, run B2; loops study, run L3, section 8; pending row ``portil:cell:bulk_clamp``.
+   * - DR29
+     - With a drain window of 50 mV and a slew threshold of 30 mV the reference drain's shift, Cbd x SR x Rref, holds the error at the threshold, and the bulk moves at 2.4 mV/us whatever the slew current.
+     - critical
+     - Holds in kind. The reference drain is held by the same window as the replica drain, so the slew threshold is reached at a set imbalance rather than a set shift. At tt 27 °C the release takes 133, 211 and 370 us (P) at 0.72, 0.8 and 0.88 V, because near the end the window holds the error near the threshold and the slew stops and starts.
+     - loops study, run L3 at tt 27 °C and all three supplies (section 8).
+   * - DR30
+     - AP has about a ninth of form b's gm, so its 10% step at tt 27 °C takes 192 us on the extracted island.
+     - critical
+     - Fixed in part. The reference arrays sit in the island beside their replicas (drains within 0.01% on extracted capacitance), and the programming table sets each amplifier's bias ratio (AP 1 to 4 by row, AN 4). AP's tt 27 °C step now takes 117 to 136 us, against 192 us, and ratio 3 would leave 50 to 60 degrees.
+     - programming table tests (``tests/programming.test``); loops study, runs R1 to R4 and L3 (sections 2 and 8); pending row ``portil:review:p_loop_speed``.
+   * - DR31
+     - The amplifiers' bias nodes charge from 16 x IREF and take 24 to 52 us to settle at tt 27 °C.
+     - major
+     - Not built here. The precharge of the bias nodes belongs to the start-up circuit.
+     - comes with the start-up circuit and its startup bench.
+   * - DR32
+     - A thin nfet_01v8 bias sink into a thick PMOS diode near 2.5 V sees more than 1.95 V and copies 31 to 46% high.
+     - major
+     - Not built here. The bias sinks and their thick cascodes belong to the IREF chain; the benches still feed IB from ideal sources.
+     - comes with the IREF chain and its op bench.
+   * - DR33
+     - At 0.72 V the P loops settle only 33 to 49 mV above VDD - 0.1 V, so a forward limit with 45 mV of tolerance would hold VBULKP off its value.
+     - major
+     - Fixed without mismatch. The forward trip is VDD - (VDDBB - VDD) / 27 from a stack of equal diodes, and lies 86.0 to 94.1 mV below VDD at 26 of 27 points (1.0 mV to the band's edge at -20 °C 0.88 V). L3's P operating points at 0.72 V lie 37 to 67 mV below VDD, 24 to 57 mV above the trip.
+     - limits study, run B2; loops study, run L3, section 3.

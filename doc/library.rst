@@ -183,7 +183,7 @@ The N array sits in a p+ ring (``portil_nrep``), which a deep n-well island can 
 6 Deep N-Well Island
 ====================
 
-The cell ``portil_island``, built by ``designs/abbg/island.tcl``, holds the loads that the generator biases. A deep n-well island of 52.5 by 21.0 um carries the two replica arrays side by side and, below the N array, a row of the kit cells ``sky130_fd_sc_hd__tap_1``, ``inv_1``, ``tap_1``, ``tap_1``, ``inv_4`` and ``tap_1``, placed by reference. The rails of the row are cut between the two inverters, so each inverter has a supply of its own. Every body tap of the row is strapped in metal 1, the n+ taps to the P array's ring and the p+ taps to the island's p+ ring, and each inverter abuts a tap cell on both sides, so every kit device lies within the width of its own cell (2.3 um at most) of a tap. A p+ ring 1 um outside the deep n-well ties the substrate to VSS. The pins are listed below. All are on metal 2, at the top or the bottom edge.
+The cell ``portil_island``, built by ``designs/abbg/island.tcl``, holds the loads that the generator biases. A deep n-well island of 101.35 by 21.0 um carries four arrays in one row at the same height: the N reference, the N replica, the P replica and the P reference. Each reference array is a second instance of its replica's cell with gate and source tied off (VSS for N, VDD for P), so that the loops compare each replica drain with a drain of the same devices, bulk and wiring. A reference and its replica have drain, gate and bulk straps of the same length, width and layer to the top edge. Below the N replica the island holds a row of the kit cells ``sky130_fd_sc_hd__tap_1``, ``inv_1``, ``tap_1``, ``tap_1``, ``inv_4`` and ``tap_1``, placed by reference. The rails of the row are cut between the two inverters, so each inverter has a supply of its own. Every body tap of the row is strapped in metal 1, the n+ taps to the P array's ring and the p+ taps to the island's p+ ring, and each inverter abuts a tap cell on both sides, so every kit device lies within the width of its own cell (2.3 um at most) of a tap. A p+ ring 1 um outside the deep n-well ties the substrate to VSS. The pins are listed below. All are on metal 2, at the top or the bottom edge.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,10 @@ The cell ``portil_island``, built by ``designs/abbg/island.tcl``, holds the load
      - gates of both arrays, joined in metal 1 above the substrate ring
    * - DP, DN
      - top
-     - drains of the P and the N array
+     - drains of the P and the N replica
+   * - DPREF, DNREF
+     - top
+     - drains of the P and the N reference, whose gates and sources are at VDD and VSS
    * - A1, Y1, VPWR1
      - bottom
      - input, output and supply of ``inv_1``
@@ -216,7 +219,7 @@ The cell ``portil_island``, built by ``designs/abbg/island.tcl``, holds the load
      - bottom
      - input, output and supply of ``inv_4``
 
-The schematic ``designs/abbg/portil_island.spice`` instantiates the two arrays and the kit's own subcircuits of the two inverters. The tap cells hold no device and are left out of it. The figures below are from ``signoff run signoff/abbg.toml`` on 2026-12-22, where the cell passed drc, lvs (154 devices and 13 ports) and pex.
+The schematic ``designs/abbg/portil_island.spice`` instantiates the four arrays and the kit's own subcircuits of the two inverters. The tap cells hold no device and are left out of it. The figures below are from ``signoff run signoff/abbg.toml`` on 2026-12-23, where the cell passed drc, lvs (298 devices and 15 ports) and pex.
 
 .. list-table::
    :header-rows: 1
@@ -225,10 +228,38 @@ The schematic ``designs/abbg/portil_island.spice`` instantiates the two arrays a
      - Area (um\ :sup:`2`)
      - Wiring capacitance (fF)
    * - ``portil_island``
-     - 1567.07
-     - 366.87
+     - 2944.64
+     - 687.66
 
-The extracted netlist holds the well capacitances (149 fF from VBULKP to VSS and 91 fF from VBULKN to VBULKP) but no well diodes, because Magic does not extract the junctions of the deep n-well and the isolated p-well. Their leakage loads the bulk drivers and does not reach the replica drains.
+The extracted netlist holds the well capacitances (289 fF from VBULKP to VSS and 182 fF from VBULKN to VBULKP) but no well diodes, because Magic does not extract the junctions of the deep n-well and the isolated p-well. Their leakage loads the bulk drivers and does not reach the replica drains.
+
+The wiring capacitance of each drain and its reference is listed below, summed from the netlist that ``signoff extract signoff/abbg.toml`` wrote from the layout built by ``make all`` on 2026-12-22. The junctions of the 64 drain devices are equal between each replica and its reference and are not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To its own bulk (fF)
+     - To the other bulk (fF)
+   * - DP
+     - 27.1887
+     - 4.3942
+     - 0.1379
+   * - DPREF
+     - 27.1884
+     - 4.3942
+     - 0.1376
+   * - DN
+     - 24.6947
+     - 3.9778
+     - 0.1430
+   * - DNREF
+     - 24.6929
+     - 3.9780
+     - 0.1429
+
+The replica's 11.5 to 11.8 fF to VREF appears on its reference as VSS or VDD, because the reference's gate is tied to its source.
 
 7 Paired Structures
 ===================

@@ -52,7 +52,9 @@ vac     drive   0       dc 0 ac 1
 vprobe  drive   driven  0
 cdrive  driven  @BULK@  1
 
-xisland vbulkp vbulkn vdd vss vref dp dn a1 y1 vpwr1 a4 y4 vpwr4 portil_island
+* the island's reference drains sit at VREF, where their loops hold them
+xisland vbulkp vbulkn vdd vss vref dp dn vref vref a1 y1 vpwr1 a4 y4 vpwr4
++ portil_island
 
 .control
 set noaskquit

@@ -65,7 +65,9 @@ istepn  0       dn      pulse(0 {0.1*units*iref} 0 {width} {width} 1 2)
 ifinalp dp      0       dc 0
 ifinaln 0       dn      dc 0
 
-xisland vbulkp vbulkn vdd vss vref dp dn a1 y1 vpwr1 a4 y4 vpwr4 portil_island
+* the island's reference drains sit at VREF, where their loops hold them
+xisland vbulkp vbulkn vdd vss vref dp dn vref vref a1 y1 vpwr1 a4 y4 vpwr4
++ portil_island
 
 .control
 set noaskquit

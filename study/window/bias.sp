@@ -28,7 +28,9 @@ vpwr4   vpwr4   0  {supply}
 vbulkp  vbulkp  0  @VBULKP@
 vbulkn  vbulkn  0  @VBULKN@
 
-xisland vbulkp vbulkn vdd vss vref dp dn a1 y1 vpwr1 a4 y4 vpwr4 portil_island
+* the island's reference drains sit at VREF, where their loops hold them
+xisland vbulkp vbulkn vdd vss vref dp dn vref vref a1 y1 vpwr1 a4 y4 vpwr4
++ portil_island
 
 .control
 set noaskquit

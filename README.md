@@ -76,7 +76,7 @@ It fails on a missing or second line, a garbled or empty field, a code outside 1
 
 ## 6 Replica Loops
 
-The two replica loops exist at schematic level in `designs/abbg`: `portil_loops` holds the island, one `portil_loop_p` and one `portil_loop_n` (each an amplifier, an off reference array on the replica's bulk and the bulk capacitor) and `portil_hold`. The amplifiers `portil_ap` and `portil_an` are written by `designs/abbg/amplifier.sh`. None of these cells is laid out yet, so signoff holds their rows on the schematic.
+The two replica loops exist at schematic level in `designs/abbg`: `portil_loops` holds the island with its two off reference arrays, one `portil_loop_p` and one `portil_loop_n` (each an amplifier and the bulk capacitor) and `portil_hold`. The amplifiers `portil_ap` and `portil_an` are written by `designs/abbg/amplifier.sh`, and each holds its bulk limits, `portil_limit_p` or `portil_limit_n`. None of these cells is laid out yet, so signoff holds their rows on the schematic.
 
 The pins of `portil_loops` are listed below.
 
@@ -88,7 +88,8 @@ The pins of `portil_loops` are listed below.
 | DP     | input  | P replica drain, sinks 64 x IREF |
 | DN     | input  | N replica drain, takes 64 x IREF |
 | IBP, IBN | input | amplifier bias, each sinks 16 x IREF at about VDDBB - 1 V |
+| SP0, SP1, SN0, SN1 | input | VDD logic; bias ratio of AP and AN, 1 + S0 + 2 x S1 tail units |
 | EN     | input  | VDD logic; low holds VBULKP at VDD and VBULKN at VSS |
 | A1, Y1, VPWR1, A4, Y4, VPWR4 | load cells | inv_1 and inv_4 inputs, outputs and supplies |
 
-Two command benches run them in `signoff run`: `loops` (`benches/loops.tcl`, the operating point with ideal feeds and bias from the programming table) and `loop` (`benches/loop.tcl`, the loop gain of each loop broken at its bulk). Their figures and the study that covers all 27 points are in "Replica Loops at Transistor Level" (`study/loops/report.md`).
+Two command benches run them in `signoff run`: `loops` (`benches/loops.tcl`, the operating point with ideal feeds and bias from the programming table) and `loop` (`benches/loop.tcl`, the loop gain of each loop broken at its bulk). Their figures and the study that covers all 27 points are in "Replica Loops at Transistor Level" (`study/loops/report.md`). The bulk limits' trip points at the 27 points are in "Bulk Limits of the Error Amplifiers" (`study/limits/report.md`).
