@@ -1,14 +1,11 @@
 # -----------------------------------------------------------------------------
-# limits.tcl : trip points of the bulk limits from DC sweeps
+# limits.tcl : trip points of the bulk limits from slow ramps
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] window window.tcl]
 
 namespace eval limits {
-    variable corners      {tt ss ff}
-    variable temperatures {-20 27 110}
-    variable supplies     {0.72 0.8 0.88}
-
     # bands as {reference low high}, reference vdd or vss
     variable bands {
         p_forward {vdd -0.100 -0.085}
@@ -42,30 +39,6 @@ namespace eval limits {
 # =============================================================================
 # Grid and bands
 # =============================================================================
-
-proc limits::points {} {
-    variable corners
-    variable temperatures
-    variable supplies
-    set found {}
-    foreach corner $corners {
-        foreach temperature $temperatures {
-            foreach supply $supplies {
-                lappend found ${corner}_${temperature}_$supply
-            }
-        }
-    }
-    return $found
-}
-
-proc limits::split_point {point} {
-    set fields [split $point _]
-    if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]]
-            || ![string is double -strict [lindex $fields 2]]} {
-        error "limits::split_point: \"$point\" is not CORNER_TEMPERATURE_SUPPLY"
-    }
-    return $fields
-}
 
 # Band of LIMIT at SUPPLY as {low high} in volts
 proc limits::band {limit supply} {

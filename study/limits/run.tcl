@@ -54,7 +54,7 @@ proc run::deck {folder point iref netlist} {
     variable rate
     variable range_rate
     variable steps
-    lassign [limits::split_point $point] corner temperature supply
+    lassign [window::split_point $point] corner temperature supply
     set pdk /opt/pdk
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
         set pdk $::env(PDK_ROOT)
@@ -96,7 +96,7 @@ proc run::figures {folder point iref} {
     variable limits
     variable amplifier
     set base [file join $folder $point]
-    set supply [lindex [limits::split_point $point] 2]
+    set supply [lindex [window::split_point $point] 2]
     set result [dict create iref $iref]
     foreach limit $limits {
         lassign [split $limit _] side which
@@ -139,7 +139,7 @@ proc run::tables {figures} {
     lappend lines "| Point | P forward (mV from VDD) | P reverse (V above VDD) | N forward (V) | N reverse (V) | P DOWN, UPB at op (V) | N DOWN, UPB at op (V) | Misses |"
     lappend lines "|---|---|---|---|---|---|---|---|"
     foreach {point result} $figures {
-        set supply [lindex [limits::split_point $point] 2]
+        set supply [lindex [window::split_point $point] 2]
         set misses {}
         foreach limit $limits {
             if {![lindex [dict get $result $limit] 1]} {
@@ -198,8 +198,8 @@ proc run::main {arguments} {
     # runs
     set decks {}
     set irefs [dict create]
-    foreach point [limits::points] {
-        lassign [limits::split_point $point] corner temperature
+    foreach point [window::points] {
+        lassign [window::split_point $point] corner temperature
         set iref [dict get [programming::lookup $table $corner $temperature] iref]
         dict set irefs $point $iref
         if {$simulate} {
@@ -215,7 +215,7 @@ proc run::main {arguments} {
     # figures
     set figures {}
     set misses 0
-    foreach point [limits::points] {
+    foreach point [window::points] {
         if {[catch {figures $folder $point [dict get $irefs $point]} result]} {
             puts stderr "$point: $result"
             set status 1
@@ -234,13 +234,13 @@ proc run::main {arguments} {
         }
     }
     set text [tables $figures]
-    append text "\n\nPoints read: [expr {[llength $figures] / 2}] of [llength [limits::points]]. Misses (trips outside their band, outputs off their level at the operating points): $misses.\n"
+    append text "\n\nPoints read: [expr {[llength $figures] / 2}] of [llength [window::points]]. Misses (trips outside their band, outputs off their level at the operating points): $misses.\n"
 
     # worst of each limit over the points, in the band's own reference
     foreach limit $limits {
         set pairs {}
         foreach {point result} $figures {
-            set supply [lindex [limits::split_point $point] 2]
+            set supply [lindex [window::split_point $point] 2]
             lassign [limits::band $limit $supply] low
             lassign [limits::band $limit 0] relative_low relative_high
             lappend pairs [list $point [expr {[lindex [dict get $result $limit] 0] - ($low - $relative_low)}]]
