@@ -57,22 +57,24 @@ proc replica::corner {environment} {
     return $corner
 }
 
-# IREF of the programming table's line for the process and temperature of CORNER
-proc replica::iref {corner} {
+# The programming table's line for the process and temperature of CORNER
+proc replica::line {corner} {
     variable root
     set table [programming::load [file join $root designs abbg programming.tsv] \
         [file join $root signoff abbg.limits.toml]]
-    dict get [programming::lookup $table [dict get $corner process] [dict get $corner temperature]] iref
+    programming::lookup $table [dict get $corner process] [dict get $corner temperature]
+}
+
+# IREF of the programming table's line for CORNER
+proc replica::iref {corner} {
+    dict get [line $corner] iref
 }
 
 # Values of the bias selection bits of CORNER, as @SP0@ @SP1@ @SN0@ @SN1@
 # pairs for ngspice::fill; the ratios come from the programming table
 # unless CORNER holds ratio_p or ratio_n
 proc replica::selection {corner} {
-    variable root
-    set table [programming::load [file join $root designs abbg programming.tsv] \
-        [file join $root signoff abbg.limits.toml]]
-    set line [programming::lookup $table [dict get $corner process] [dict get $corner temperature]]
+    set line [line $corner]
     set values {}
     foreach side {p n} {
         set ratio [expr {[dict exists $corner ratio_$side] ? [dict get $corner ratio_$side] : [dict get $line ratio_$side]}]
