@@ -12,7 +12,7 @@ CELLS   := portil_nrep portil_prep portil_island portil_dac_mirror portil_input_
 LEAVES  := $(wildcard portil/leaf/*.mag)
 LIBRARY := portil/portil.tcl portil/pkgIndex.tcl $(LEAVES)
 
-.PHONY: all layouts netlists test unit centroid signoff pending clean
+.PHONY: all layouts netlists test unit centroid signoff voltage pending clean
 
 all: layouts netlists
 
@@ -46,6 +46,7 @@ test: all
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory centroid
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory voltage
 	$(MAKE) --no-print-directory pending
 	@echo "tests: $$(cat build/tests/summary)"
 
@@ -59,6 +60,19 @@ centroid: build/mag/.built
 
 signoff:
 	signoff run $(CONFIG)
+
+# device voltages of every op run that signoff made, samples included
+OPRUNS = build/signoff/abbg/spec/op
+
+voltage:
+	@test -d $(OPRUNS) || { echo "voltage: no op runs in $(OPRUNS)"; exit 1; }
+	@count=0; for run in $(OPRUNS)/*/; do \
+	    tclsh benches/voltage.tcl --deck $$run/op.sp --netlist $$run/cells.spice $$run/op.raw > $$run/voltage.txt 2>&1 \
+	        || { cat $$run/voltage.txt; echo "voltage: $$run failed"; exit 1; }; \
+	    count=$$((count + 1)); \
+	done; \
+	test $$count -gt 0 || { echo "voltage: no op runs in $(OPRUNS)"; exit 1; }; \
+	echo "voltage: $$count op runs checked, no device over its limits"
 
 pending:
 	@echo "signoff/pending:"

@@ -24,6 +24,8 @@ let supply4  = i(vpwr4)
 let junction = @PROBE@[@JUNCTION@]
 echo "y1 vref supply1 supply4 junction vdd vddbb vssbb vbulkp vbulkn dp dpref dn dnref" > @OUTPUT@
 echo "$&v(y1) $&v(vref) $&supply1 $&supply4 $&junction $&i(vdd) $&i(vddbb) $&i(vssbb) $&v(vbulkp) $&v(vbulkn) $&v(dp) $&v(xloops.dpref) $&v(dn) $&v(xloops.dnref)" >> @OUTPUT@
+set filetype = ascii
+write @OUTPUT@.raw
 quit
 .endc
 .end

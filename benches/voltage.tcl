@@ -389,7 +389,16 @@ proc voltage::quantities {model limit drain gate source body} {
         set vgs [lmap g $gate s $source {expr {$g - $s}}]
         set vgd [lmap g $gate d $drain {expr {$g - $d}}]
         set vds [lmap d $drain s $source {expr {$d - $s}}]
-        set vbs [lmap b $body s $source {expr {$b - $s}}]
+
+        # The body is held against the channel terminal that acts as the
+        # source, the lower for an nfet and the higher for a pfet. The kit's
+        # cells netlist some devices with drain and source swapped (the
+        # inv_1 PMOS has its drain on VPWR).
+        if {[string match *nfet* $model]} {
+            set vbs [lmap b $body d $drain s $source {expr {$b - min($d, $s)}}]
+        } else {
+            set vbs [lmap b $body d $drain s $source {expr {$b - max($d, $s)}}]
+        }
         return [list \
             [list thin_terminal vgs $vgs [dict get $limit gate]] \
             [list thin_terminal vgd $vgd [dict get $limit gate]] \

@@ -5,7 +5,7 @@ ABBG Design Review
 1 Method
 ========
 
-The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, the review of the revised plan in section 4, and the review of the loops at transistor level in section 5.
+The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, the review of the revised plan in section 4, the review of the loops at transistor level in section 5, that of their large-signal path in section 6 and that of the IREF chain in section 7.
 
 2 First Review
 ==============
@@ -261,3 +261,53 @@ Released from the hold on the extracted island, the loops of section 5 rang and 
      - major
      - Fixed without mismatch. The forward trip is VDD - (VDDBB - VDD) / 27 from a stack of equal diodes, and lies 86.0 to 94.1 mV below VDD at 26 of 27 points (1.0 mV to the band's edge at -20 °C 0.88 V). L3's P operating points at 0.72 V lie 37 to 67 mV below VDD, 24 to 57 mV above the trip.
      - limits study, run B2; loops study, run L3, section 3.
+
+7 Review of the IREF Chain
+==========================
+
+The IREF chain departs from the plan in two ways (Portil Architecture, sections 4.3 and 4.4). The P reference and its copies are pfet_01v8_lvt, because a pfet_01v8 at 64 x IREF needs its gate 0.1 to 0.23 V below VSS at ff 27 °C 0.72 V, which no servo on VDD and VSS gives. Every reference drain, the DAC's own reference included, is held at VREF by a servo on its common gate, because the DAC's reference units as a diode sat 0.1 to 0.2 V below the weights in VDS and read 3.5% (tt -20 °C) to 10% (ss -20 °C) high through DIBL. The revision was reviewed by one independent review, which was given the requirements, the plan and a description of the revision, built its own ngspice decks at schematic level and read none of the project's netlists. Its findings are DR34 to DR39. DR40 was found by the device-voltage check in run X1 of "Generator Operating Point".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - DR34
+     - The servos are slow at tt 27 °C. The P servo crosses at 4.3 kHz and the DAC and N servos at 8.2 to 8.8 kHz, so from power-up the feeds are within 1% only after 130 to 137 us at 0.72 V and 84 to 98 us at 0.88 V, against about 20 us for the chain.
+     - critical
+     - Holds. Raising each servo's gm over its compensation about five times is the review's fix; it changes the start-up and the settle budget, which belong to the start-up circuit and the startup bench, and was not made here.
+     - pending row ``portil:review:chain_speed``.
+   * - DR35
+     - Every servo integrates onto a capacitive sense node, so at power-up the feeds overshoot to 1.23 to 1.39 times their final value on DN and 1.46 to 1.59 times on DP, which the plan forbids (section 4.6).
+     - major
+     - Holds. The start-up circuit must bring the reference up without the overshoot, for example by a ramp slower than the slowest servo.
+     - pending row ``portil:review:feed_overshoot``.
+   * - DR36
+     - REF is the IIN pin, so the pin's capacitance loads the DAC servo. Its phase margin falls from 62 to 70 degrees with none to 43 to 47 degrees with 0.5 pF and 23 to 24 degrees with 2 pF.
+     - major
+     - Holds. The op bench drives IIN from an ideal source. A cascode between the pin and REF, or a stated limit on the pin's capacitance, comes with the start-up work, where the servo's transients are run.
+     - pending row ``portil:review:iin_pin``.
+   * - DR37
+     - The 1% match of the feeds holds only without mismatch. Over 20 seeds at tt 27 °C 0.8 V the ratio of DP to DN has a sigma of 7.1%, in agreement with a hand calculation from the pfet_01v8_lvt's Avt.
+     - major
+     - Holds. The 40 fixed-seed samples of the op bench in signoff give a sigma of 7.05% for the same ratio (feed_imbalance_pct). More mirror area, or a device with a smaller Avt, comes with the layout of the copies. No binding row is measured under mismatch, and the stretch rows of the inv_1 current stay unmet for the kit cells' own spread (DR12).
+     - signoff run, op bench samples; pending row ``portil:review:feed_mismatch``.
+   * - DR38
+     - At ff 110 °C 0.72 V the N servo's load and the N reference have 72 to 73 mV of VSD, the N servo's loop gain falls to 48 dB, and REF sits 12.5 mV below VREF.
+     - minor
+     - Holds and is accepted. In signoff the DAC reference sits 10.6 mV below VREF there and the two feeds agree within 0.07%.
+     - op bench (``dac_reference_v``, ``feed_imbalance_pct``) in signoff run.
+   * - DR39
+     - The bias sinks' thin copies sit at a drain of 0.146 V at ff 27 °C 0.72 V, not at VREF, so each amplifier's bias is 4.5% low.
+     - minor
+     - Holds and is accepted for now. The amplifiers' gm and slew follow the bias by that amount. The loop bench takes ideal bias and was not run with the copies.
+     - op bench (``sink_p_thin_drain_v``, ``sink_n_thin_drain_v``) in signoff run.
+   * - DR40
+     - With the DAC's servo biased from the P reference, at code 0 nothing sinks IOUT, the P servo turns the reference off, the DAC servo loses its tail and the IIN pin rises until the reference units see 4.9 to 7.5 V from drain to gate (run X1 at tt -20 °C and tt 27 °C).
+     - critical
+     - Fixed. The DAC servo's tail comes from four copies of the DAC unit through a pfet_01v8_lvt diode, so it holds at every code.
+     - generator study, run X2 with codes 0, 16 and 31; device-voltage check.

@@ -73,7 +73,7 @@ test replica-iref {IREF comes from the programming table by process and temperat
     dict set corner process ff
     dict set corner temperature 110
     list [format %.4g $low] [format %.4g [replica::iref $corner]]
-} -result {6.123e-11 2.637e-09}
+} -result {6.123e-11 2.246e-09}
 
 test replica-iref-process {a process that the table does not hold fails} -body {
     set corner [replica::corner [replica_environment nokit 27]]

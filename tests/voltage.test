@@ -150,17 +150,21 @@ test voltage-thin-vds {VDS of 1.95 V passes and 1.951 V fails} -body {
         [voltage_one sky130_fd_pr__nfet_01v8 1.951 0.9755 0 0]
 } -result {{} {{vds 1.951}}}
 
+# The body at 0 V lies below the drain, which acts as the source of a pfet
+# there, so the body reads forward as well.
 test voltage-thin-vgs {VGS of 1.95 V passes and 1.951 V fails} -body {
     list \
         [voltage_one sky130_fd_pr__pfet_01v8_hvt 0.975 1.95 0 0] \
         [voltage_one sky130_fd_pr__pfet_01v8_hvt 0.9755 1.951 0 0]
-} -result {{} {{vgs 1.951}}}
+} -result {{{vbs -0.975}} {{vgs 1.951} {vbs -0.9755}}}
 
+# The body at 0 V lies above the drain, which acts as the source of an nfet
+# there, so the body reads forward as well.
 test voltage-thin-vgd {VGD of 1.95 V passes and 1.951 V fails} -body {
     list \
         [voltage_one sky130_fd_pr__nfet_01v8_lvt -0.975 0.975 0 0] \
         [voltage_one sky130_fd_pr__nfet_01v8_lvt -0.9755 0.9755 0 0]
-} -result {{} {{vgd 1.951}}}
+} -result {{{vbs 0.975}} {{vgd 1.951} {vbs 0.9755}}}
 
 test voltage-thin-nfet-body {nfet VBS just past either end fails, on either end passes} -body {
     lmap body {0.301 -1.951 0.3 -1.95} {
@@ -213,6 +217,22 @@ test voltage-thick-drain {VDS just past 11.0 V fails on either type} -body {
 test voltage-thick-swapped {an nfet's gate is held against its lower channel terminal} -body {
     voltage_one sky130_fd_pr__nfet_g5v0d10v5 0 6 6 0
 } -result {{vgs 6}}
+
+test voltage-body-swapped-pfet {a pfet's body is held against its higher channel terminal} -body {
+    # inv_1 PMOS as the kit netlists it, drain on VPWR: ff 110 C 0.88 V with
+    # VBULKP at 2.604 V and the output at VREF
+    list \
+        [voltage_one sky130_fd_pr__pfet_01v8_hvt 0.88 0.44 0.44 2.604] \
+        [voltage_one sky130_fd_pr__pfet_01v8_hvt 0.88 0.44 0.44 2.831]
+} -result {{} {{vbs 1.951}}}
+
+test voltage-body-swapped-nfet {an nfet's body is held against its lower channel terminal} -body {
+    # inv_1 NMOS as the kit netlists it, drain on VGND, with VBULKN at -1.85 V
+    list \
+        [voltage_one sky130_fd_pr__nfet_01v8 0 0.44 0.44 -1.85] \
+        [voltage_one sky130_fd_pr__nfet_01v8 0 0.44 0.44 -1.951] \
+        [voltage_one sky130_fd_pr__nfet_01v8 0.44 0.44 0 0.301]
+} -result {{} {{vbs -1.951}} {{vbs 0.301}}}
 
 test voltage-model {a kit transistor without limits fails} -body {
     voltage_error {voltage_one sky130_fd_pr__nfet_05v0_nvt 0 0 0 0}

@@ -11,7 +11,7 @@ Two commands set everything up on a fresh machine, from the project's root:
 | Command     | Result |
 |-------------|--------|
 | `make`      | builds every layout (Magic, into `build/mag`) and extracts every netlist and GDS from it (`build/extracted`) |
-| `make test` | builds, runs the project's own tests (ending in the line `N passed, N failed`), runs the centroid check on the built arrays, runs `signoff run signoff/abbg.toml` whole, and prints `signoff/pending` |
+| `make test` | builds, runs the project's own tests (ending in the line `N passed, N failed`), runs the centroid check on the built arrays, runs `signoff run signoff/abbg.toml` whole, checks the device voltages of its op runs, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, checks the other tools and calls `make test`.
 
@@ -39,6 +39,7 @@ The repository is laid out as follows.
 | `portil/`       | the Tcl package, with `leaf/` for the hand-drawn cells |
 | `checks/`       | the project's own layout checks (`centroid.tcl`) |
 | `designs/abbg/` | build scripts and schematics of the generator's cells, and the IREF programming table |
+| `benches/`      | the benches that signoff runs (op, loops, loop) and the device-voltage check |
 | `signoff/`      | `abbg.toml`, the locked limits and the pending list |
 | `tests/`        | tcltest suite and `misses`, the list of failing cases kept in it |
 | `study/`        | studies with their decks and short reports |
@@ -93,3 +94,22 @@ The pins of `portil_loops` are listed below.
 | A1, Y1, VPWR1, A4, Y4, VPWR4 | load cells | inv_1 and inv_4 inputs, outputs and supplies |
 
 Two command benches run them in `signoff run`: `loops` (`benches/loops.tcl`, the operating point with ideal feeds and bias from the programming table) and `loop` (`benches/loop.tcl`, the loop gain of each loop broken at its bulk). Their figures and the study that covers all 27 points are in "Replica Loops at Transistor Level" (`study/loops/report.md`). The bulk limits' trip points at the 27 points are in "Bulk Limits of the Error Amplifiers" (`study/limits/report.md`).
+
+## 7 IREF Chain and Top Schematic
+
+`portil_abbg` is the generator's top schematic. It holds the DAC (`portil_dac`), the IREF copies (`portil_iref`) and `portil_loops`. The DAC's 16 reference units take IIN, and each of its five weights is steered to IOUT or to VDD, so IOUT sinks code x IIN / 16, which is 64 x IREF. IOUT is the drain of the P reference, four pfet_01v8_lvt units on VDD. Copies of it feed DN and the N reference, whose copies sink DP and the two amplifier bias currents. Each bias sink has a thick cascode with its gate on VDD. Every reference drain is held at VREF by a servo on its common gate (`portil_servo_n` for the P reference, `portil_servo_p` for the DAC and the N reference), so each copy sees the drain voltage of DP and DN in the settled loops. The start-up circuit is not built yet, so EN is a pin that the bench drives.
+
+The pins of `portil_abbg` are listed below.
+
+| Pin    | Direction | Use |
+|--------|-----------|-----|
+| VBULKP, VBULKN | output | island n-well and isolated p-well |
+| VDD, VSS, VDDBB, VSSBB | supply | 0.8 V, 0 V, 3.3 V, -2.5 V |
+| VREF   | input  | VDD/2 |
+| IIN    | input  | DAC reference current, into the pin, which sits at VREF |
+| D0 to D4 | input | VDD logic; DAC code |
+| SP0, SP1, SN0, SN1 | input | VDD logic; bias ratio of AP and AN, 1 + S0 + 2 x S1 tail units |
+| EN     | input  | VDD logic; low holds VBULKP at VDD and VBULKN at VSS |
+| A1, Y1, VPWR1, A4, Y4, VPWR4 | load cells | inv_1 and inv_4 inputs, outputs and supplies |
+
+The op bench (`benches/op.tcl`) runs `portil_abbg` in `signoff run` with IIN, the code and the bias ratios from the programming table, and prints the specification's figures with the supply currents apart, the feeds over 64 x IREF, the DAC output and reference voltages and each bias sink's drain voltages. After signoff, `make voltage` checks every op run's device voltages with `benches/voltage.tcl` against the kit's limits: 1.95 V between any two of gate, drain and source of a thin device, its body within the range of Portil Architecture, section 3, and the thick devices' gate and drain ratings. The figures at the 27 points on the schematic and on the extracted island are in "Generator Operating Point" (`study/generator/report.md`).
