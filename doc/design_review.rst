@@ -25,7 +25,7 @@ The findings of the first review are listed below, most serious first. The last 
      - IREF copies from a thick PMOS mirror on VDDBB sit about 2 V below the diode in VSD and run 11 to 85% high at tt 27 °C 0.8 V, so every inv1_current row fails.
      - critical
      - The copies come from VDD through long-channel pfet_01v8, where the diode's VSG and each copy's VSD both sit near VREF.
-     - op bench printing I(DN) and I(DP) over k x IREF within 1 +/- 0.02 at tt, ss and ff. Comes with the loop design at schematic level.
+     - op bench (``benches/op.tcl``) in ``signoff run``, printing ``dp_feed_ratio`` and ``dn_feed_ratio``. The copies are pfet_01v8_lvt on VDD with every reference drain held at VREF. On the extracted island ("Generator Operating Point", run X2) both are 0.988 to 1.021 at the 27 points; on the schematic they stay within 0.987 to 1.006 outside ss -20 °C, where the schematic's P loop does not regulate.
    * - DR2
      - The extracted bulks hold only 0.06 pF (VBULKN) and 0.14 pF (VBULKP). An amplifier that can slew 100 nA crosses at 470 kHz with a negative phase margin.
      - critical
@@ -45,7 +45,7 @@ The findings of the first review are listed below, most serious first. The last 
      - Thin-oxide devices see more than 1.95 V: DAC switches under a 2.5 V node, MNR drains at 3.2 V when the feed cannot be sunk, bulks railed at code 0.
      - major
      - DAC and mirrors on VDD, DP and DN clamped, amplifier outputs clamped to the rated body range.
-     - device-voltage check over the op and startup runs and the code sequence 0, 16, 31, 0, with its own tests. Comes with the top layout.
+     - device-voltage check (``benches/voltage.tcl``, tests ``voltage-*``): ``make voltage`` on every op run of ``signoff run`` and the generator study's runs at codes 0, 16 and 31 (run X2). No device is over its limits at the programmed code; at code 0 with EN high and at code 31 some are (pending row ``portil:check:device_voltage``). The startup runs come with the startup bench.
    * - DR6
      - The first body range lay outside the range where the models are valid, and the window counted on it (17 points for 100 pA instead of 11).
      - major
@@ -60,7 +60,7 @@ The findings of the first review are listed below, most serious first. The last 
      - The P feed passes one more mirror than the N feed and is 3.4% high at ss 110 °C 0.88 V, which alone moves the inv_1 output by 11.6 mV.
      - major
      - Feeds matched within 1% with equal drain voltages, output budget restated at 2.9%.
-     - op bench at ss 110 0.88, ss 110 0.8 and tt 110 0.8. Comes with the loop design.
+     - op bench in ``signoff run``, ``feed_imbalance_pct``. The P feed has the extra mirror, and with every drain at VREF the feeds agree within 0.02% at ss 110 °C 0.8 and 0.88 V and tt 110 °C 0.8 V on the schematic, and within 0.16% on the extracted island (run X2).
    * - DR9
      - At 110 °C the PMOS source junction carries 9 to 11% of the channel current, so the inv_1 supply current reads low against the drain current the loop regulates.
      - major
@@ -80,7 +80,7 @@ The findings of the first review are listed below, most serious first. The last 
      - The kit cells' own mismatch spreads the inv_1 current by 0.50 of its mean, against 0.033 in the stretch row. A DAC unit large enough for DNL slows the reference start-up to 187 to 269 us.
      - minor
      - The inv_1 mismatch rows are stated as expected unmet, and the DAC unit is sized against start-up first.
-     - signoff runs with samples on the op and dac benches at tt. Comes with the top layout and the DAC.
+     - op bench with 40 fixed-seed samples at tt 27 °C 0.8 V in ``signoff run``, on the schematic: the inv_1 current's spread is 0.512 of its mean, against the stretch row's 0.0333 (pending rows ``portil:stretch:inv1_current_*``). The dac bench comes with the DAC.
    * - DR13
      - At power-up the extracted coupling between the bulks lifts VBULKN to +0.25 V within 0.3 us and forward-biases the isolated p-well.
      - minor
@@ -135,7 +135,7 @@ The plan was revised when the window study showed that IREF must be programmed f
      - A pfet_01v8 diode on VDD carrying 64 x IREF sits at a VSG of 0.59 to 0.83 V, so at tt 27 °C 0.72 V the DAC output keeps about 0.04 V and sinks about 21% low. The nfet_01v8 diode's VGS differs from DP's VREF, which puts the P feed 2.4 to 5.3% above the N feed at ss -20 °C 0.88 V.
      - critical
      - Each mirror reference has its drain held at VREF by a cascode or an amplifier on the common gate, and the DAC output keeps 0.15 V or more at 0.72 V.
-     - op bench printing the DAC output voltage and I(DP)/I(DN) at ss -20 0.88, tt 27 0.72 and ff 110 0.72. Comes with the IREF chain at schematic level. Nothing was run for it here.
+     - op bench in ``signoff run``, ``dac_output_v`` and ``feed_imbalance_pct`` at the 27 points. The DAC output sits at VREF, 0.359 V or more at 0.72 V, and on the extracted island (run X2) the feeds agree within 0.24% at ss -20 °C 0.88 V, 0.01% at tt 27 °C 0.72 V and 0.05% at ff 110 °C 0.72 V. The DP feed on the schematic reads 3.2% above DN at ss -20 °C 0.88 V, where the schematic's P loop does not regulate.
    * - DR15
      - The drain pole scales with IREF over six decades, so a fixed compensation either settles too slowly at the top of ss 27 °C or keeps only about 9 degrees at tt -20 °C.
      - critical
@@ -145,12 +145,12 @@ The plan was revised when the window study showed that IREF must be programmed f
      - The device-voltage check as first planned fails a good design, because at ff 110 °C the N replicas see about 2.3 V from drain and gate to body.
      - major
      - Thin-device limits stated as the kit gives them: 1.95 V between any two of gate, drain and source, and VBS within the models' valid range.
-     - device-voltage check with a case at the ff 110 °C low end that passes and one just past 1.95 V that fails. Comes with the check (pending row ``portil:check:device_voltage``).
+     - device-voltage check tests ``voltage-ff110`` (the ff 110 °C low-end replica unit, VBULKN at -1.85 V, passes), ``voltage-thin-vds`` (1.951 V fails), the body just past each end of its range, and ``voltage-body-swapped-*``.
    * - DR17
      - The supply budget left out the DAC's dump current, which at code 1 caps IREF at ff 110 °C below the row's lower end.
      - major
      - The budget counts the dump, and the programming table keeps the code at 16 or more where the supply row binds.
-     - table reader tests ``programming-code-hot`` (code 15 on a 110 °C line fails) and ``programming-table-project`` (every committed code is 16 or more). The committed table gives a VDD term of 0.70 uA at ff 110 °C, the largest of the nine (settle study, section 2). The op bench printing the VDD, VDDBB and VSSBB currents apart comes with the IREF chain.
+     - table reader tests ``programming-code-hot`` (code 15 on a 110 °C line fails) and ``programming-table-project`` (every committed code is 16 or more). The op bench prints the VDD, VDDBB and VSSBB currents apart. At ff 110 °C 0.88 V, now programmed to 2.246 nA at code 23, the generator draws 3.735 uA on the extracted island, 0.80 uA of it from VDD ("Generator Operating Point", sections 3 and 5).
    * - DR18
      - The bulk reaches the replica drain through the bulk-to-drain capacitance with the opposite sign to gmb, so the transfer has a right-half-plane zero, and the tt and ss settle rows at -20 °C cannot be met while it stays.
      - critical
@@ -195,7 +195,7 @@ The loops moved to form b of the settle study (a matched off array on each ampli
      - At code 0, or with IIN absent and EN high, every amplifier bias is zero, so nothing sets either bulk.
      - major
      - Holds. The enable must fall whenever IREF is absent, which belongs to the start-up circuit.
-     - comes with the start-up circuit and the device-voltage check's code sequence 0, 16, 31, 0 in the IREF chain.
+     - comes with the start-up circuit. The generator study's code 0 runs with EN high (run X2) show the floating bulks at ss -20 °C, with island devices at a VBS down to -2.35 V (pending rows ``portil:review:iref_absent`` and ``portil:check:device_voltage``).
    * - DR24
      - At the -20 °C rows the default abstol of 1 pA and the gmin of 1e-15 S (about 0.8 fA a P off unit) are near the reference pseudo-resistors' 1.6 and 3.2 x IREF, so the simulated DPREF and DNREF offsets carry a tolerance term.
      - major
@@ -254,8 +254,8 @@ Released from the hold on the extracted island, the loops of section 5 rang and 
    * - DR32
      - A thin nfet_01v8 bias sink into a thick PMOS diode near 2.5 V sees more than 1.95 V and copies 31 to 46% high.
      - major
-     - Not built here. The bias sinks and their thick cascodes belong to the IREF chain; the benches still feed IB from ideal sources.
-     - comes with the IREF chain and its op bench.
+     - Fixed. Each bias sink is one N reference unit under an nfet_g5v0d10v5 cascode with its gate on VDD. The loop benches still feed IB from ideal sources.
+     - op bench in ``signoff run``, ``sink_p_drain_v`` and ``sink_p_thin_drain_v`` (and the N pair): each sink's drain sits at 2.47 to 2.65 V and its thin copy's drain at 0.146 to 0.437 V, and the device-voltage check finds no thin device past 1.95 V.
    * - DR33
      - At 0.72 V the P loops settle only 33 to 49 mV above VDD - 0.1 V, so a forward limit with 45 mV of tolerance would hold VBULKP off its value.
      - major
