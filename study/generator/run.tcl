@@ -263,31 +263,7 @@ proc study::main {arguments} {
         }
     }
 
-    set ::env(OMP_NUM_THREADS) 1
-    set jobs [file join $folder jobs.txt]
-    set channel [open $jobs w]
-    puts $channel [join $points \n]
-    close $channel
-    catch {exec xargs -P $parallel -I POINT tclsh [info script] --point POINT < $jobs 2>@1} log
-    if {[string trim $log] ne ""} {
-        puts $log
-    }
-
-    set missing 0
-    set results {}
-    set summary [open [file join $folder summary.txt] w]
-    foreach point $points {
-        set path [file join $point result.tcl]
-        if {![file isfile $path]} {
-            puts stderr "no result for [file tail $point]"
-            incr missing
-            continue
-        }
-        source $path
-        puts $summary [list [file tail $point] $result]
-        lappend results [list [file tail $point] $result]
-    }
-    close $summary
+    lassign [loops::batch $folder $points [info script] $parallel] results missing
     set channel [open [file join $folder tables.md] w]
     puts $channel [tables $results]
     close $channel

@@ -448,6 +448,39 @@ proc loops::tables {results} {
 # Study
 # =============================================================================
 
+# Runs SCRIPT --point for each of POINTS, PARALLEL at a time, one tclsh a
+# point and each ngspice at one thread, and returns {results missing}, the
+# results as {point figures} from each point's result.tcl, also written to
+# FOLDER/summary.txt
+proc loops::batch {folder points script parallel} {
+    set ::env(OMP_NUM_THREADS) 1
+    set jobs [file join $folder jobs.txt]
+    set channel [open $jobs w]
+    puts $channel [join $points \n]
+    close $channel
+    catch {exec xargs -P $parallel -I POINT tclsh $script --point POINT < $jobs 2>@1} log
+    if {[string trim $log] ne ""} {
+        puts $log
+    }
+
+    set missing 0
+    set results {}
+    set summary [open [file join $folder summary.txt] w]
+    foreach point $points {
+        set path [file join $point result.tcl]
+        if {![file isfile $path]} {
+            puts stderr "no result for [file tail $point]"
+            incr missing
+            continue
+        }
+        source $path
+        puts $summary [list [file tail $point] $result]
+        lappend results [list [file tail $point] $result]
+    }
+    close $summary
+    list $results $missing
+}
+
 proc loops::main {arguments} {
     variable processes
     variable grid
@@ -558,32 +591,7 @@ proc loops::main {arguments} {
         }
     }
 
-    # one tclsh a point, each running its ngspice at one thread
-    set ::env(OMP_NUM_THREADS) 1
-    set jobs [file join $folder jobs.txt]
-    set channel [open $jobs w]
-    puts $channel [join $points \n]
-    close $channel
-    catch {exec xargs -P $parallel -I POINT tclsh [info script] --point POINT < $jobs 2>@1} log
-    if {[string trim $log] ne ""} {
-        puts $log
-    }
-
-    set missing 0
-    set results {}
-    set summary [open [file join $folder summary.txt] w]
-    foreach point $points {
-        set path [file join $point result.tcl]
-        if {![file isfile $path]} {
-            puts stderr "no result for [file tail $point]"
-            incr missing
-            continue
-        }
-        source $path
-        puts $summary [list [file tail $point] $result]
-        lappend results [list [file tail $point] $result]
-    }
-    close $summary
+    lassign [batch $folder $points [info script] $parallel] results missing
     if {$missing} {
         return 1
     }
