@@ -171,7 +171,7 @@ proc generator::main {} {
     try {
         set corner [replica::corner [array get ::env]]
         set line [replica::line $corner]
-        set iref [expr {[dict get $line code] * [dict get $line iin] / 1024.0}]
+        set iref [programming::programmed [dict get $line code] [dict get $line iin]]
         set output [deck $corner $line]
         set rows [ngspice::read_table $output [join $columns] 1]
         if {[llength $rows] != 1} {

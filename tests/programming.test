@@ -260,3 +260,7 @@ test programming-lookup-missing {a lookup of a temperature not in the table fail
     set table [programming::load [programming_case table.tsv] [programming_case limits.toml]]
     list [catch {programming::lookup $table tt 110} message] $message
 } -result {1 {programming::lookup: no line for tt 110 °C}}
+
+test programming-programmed {the IREF that a code and IIN program, by hand 23 x 100 nA / (16 x 64)} -body {
+    format %.8g [programming::programmed 23 100e-9]
+} -result {2.2460938e-09}

@@ -225,7 +225,7 @@ proc programming::load {path limits} {
         if {$low >= $high} {
             error "programming::load: $where: range $low to $high is empty"
         }
-        set given [expr {$code * $iin / ($reference * $units)}]
+        set given [programmed $code $iin]
         if {abs($iref - $given) > $tolerance * $given} {
             error "programming::load: $where: iref $iref differs from code x iin / [expr {$reference * $units}] = [format %.4g $given]"
         }
@@ -285,6 +285,14 @@ proc programming::ratio {text} {
         error "$number outside $lowest to $highest"
     }
     return $number
+}
+
+# IREF that CODE and IIN program: each DAC unit carries IIN / 16 and the
+# DAC output feeds 64 replica units
+proc programming::programmed {code iin} {
+    variable units
+    variable reference
+    expr {$code * $iin / double($reference * $units)}
 }
 
 # Select bits {S1 S0} of a bias ratio, which is 1 + S0 + 2 x S1

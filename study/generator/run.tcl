@@ -104,7 +104,7 @@ proc study::point {folder} {
     set corner [dict create process $process temperature $temperature vdd $supply vddbb 3.3 \
         header [file join $folder header.spice] netlist [file join $folder netlist.spice] folder $folder]
     set line [replica::line $corner]
-    set iref [expr {[dict get $line code] * [dict get $line iin] / 1024.0}]
+    set iref [programming::programmed [dict get $line code] [dict get $line iin]]
 
     set output [generator::deck $corner $line]
     set rows [ngspice::read_table $output [join $generator::columns] 1]
