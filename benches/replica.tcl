@@ -13,9 +13,9 @@ namespace eval replica {
     }
 }
 
-source [file join $replica::root study ngspice.tcl]
-source [file join $replica::root study settle settle.tcl]
-source [file join $replica::root study window run.tcl]
+source [file join $replica::here ngspice.tcl]
+source [file join $replica::here loopgain.tcl]
+source [file join $replica::here netlist.tcl]
 source [file join $replica::root designs abbg programming.tcl]
 
 # =============================================================================

@@ -62,48 +62,6 @@ test loops-combine-frequency {rows at different frequencies fail} -body {
 } -result {1 {loops::combine: frequency 1 against 2}}
 
 # -----------------------------------------------------------------------------
-# Excursion of a bulk after a step or a release
-# -----------------------------------------------------------------------------
-
-test loops-excursion-monotone {a rise to its final value passes it never} -body {
-    dict get [loops::excursion {{0 0.8} {1 0.9} {2 0.94} {3 0.94}} 0.94 0] passes
-} -result 0
-
-test loops-excursion-once {one overshoot of 20% of the travel passes once} -body {
-    set found [loops::excursion {{0 0.0} {1 -0.6} {2 -0.55} {3 -0.5}} -0.5 0]
-    list [dict get $found passes] [format %.3f [dict get $found overshoot]] [dict get $found low] [dict get $found high]
-} -result {1 0.100 -0.6 0.0}
-
-test loops-excursion-ring {a swing back short of the final value by more than 1% is a second pass} -body {
-    dict get [loops::excursion {{0 0.8} {1 1.1} {2 0.83} {3 0.96} {4 0.94}} 0.94 0] passes
-} -result 3
-
-test loops-excursion-band {swings within 1% of the travel are no passes} -body {
-    dict get [loops::excursion {{0 0.0} {1 1.0} {2 1.0099} {3 0.9901} {4 1.0}} 1.0 0] passes
-} -result 0
-
-test loops-excursion-edge {samples before the edge are left out} -body {
-    dict get [loops::excursion {{0 5.0} {1 0.0} {2 1.0}} 1.0 1] travel
-} -result 1.0
-
-test loops-excursion-falling {a fall is measured against its own direction} -body {
-    set found [loops::excursion {{0 1.0} {1 0.5} {2 0.49} {3 0.5}} 0.5 0]
-    list [dict get $found passes] [format %.3f [dict get $found overshoot]]
-} -result {1 0.010}
-
-test loops-excursion-empty {no sample after the edge fails} -body {
-    list [catch {loops::excursion {{0 0.1} {1 0.2}} 0.2 5} message] $message
-} -result {1 {loops::excursion: no samples at or after 5 s}}
-
-test loops-excursion-garbled {a row that is not two numbers fails} -body {
-    list [catch {loops::excursion {{0 0.1} {1 x}} 0.2 0} message] $message
-} -result {1 {loops::excursion: row "1 x" is not two numbers}}
-
-test loops-excursion-still {a run that starts at its final value fails} -body {
-    list [catch {loops::excursion {{0 0.2} {1 0.2}} 0.2 0} message] $message
-} -result {1 {loops::excursion: no travel, the run starts at its final value 0.2}}
-
-# -----------------------------------------------------------------------------
 # Rerun of a loops deck at a tighter tolerance
 # -----------------------------------------------------------------------------
 

@@ -1,12 +1,12 @@
 # -----------------------------------------------------------------------------
-# ngspice.test : deck filling and batch runs of the studies
+# ngspice.test : deck filling and batch runs
 # -----------------------------------------------------------------------------
 
 namespace import -force tcltest::*
 
 set ngspice_root  [file dirname [file dirname [file normalize [info script]]]]
 set ngspice_cases [file join $ngspice_root tests cases ngspice]
-source [file join $ngspice_root study ngspice.tcl]
+source [file join $ngspice_root benches ngspice.tcl]
 
 # Copy of case NAME in a scratch folder of its own
 proc ngspice_scratch {name} {

@@ -2,7 +2,7 @@
 # limits.tcl : trip points of the bulk limits from slow ramps
 # -----------------------------------------------------------------------------
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches ngspice.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] window window.tcl]
 
 namespace eval limits {

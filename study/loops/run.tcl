@@ -13,6 +13,8 @@
 #        tclsh study/loops/run.tcl --tolerance POINT_FOLDER ...
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches replica.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches settling.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] settle settle.tcl]
 
 namespace eval loops {
     variable here      [file dirname [file normalize [info script]]]
@@ -165,51 +167,6 @@ proc loops::netlist {path islands} {
     close $channel
 }
 
-# Overshoot past FINAL in the direction of travel, the count of passes
-# across FINAL by more than 1% of the travel, and the extremes, of ROWS
-# {time value} from EDGE on
-proc loops::excursion {rows final edge} {
-    if {![string is double -strict $final] || ![string is double -strict $edge]} {
-        error "loops::excursion: final \"$final\" and edge \"$edge\" must be numbers"
-    }
-    set values {}
-    foreach row $rows {
-        lassign $row time value
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
-            error "loops::excursion: row \"$row\" is not two numbers"
-        }
-        if {$time >= $edge} {
-            lappend values $value
-        }
-    }
-    if {![llength $values]} {
-        error "loops::excursion: no samples at or after $edge s"
-    }
-    set start [lindex $values 0]
-    set travel [expr {abs($final - $start)}]
-    if {$travel == 0} {
-        error "loops::excursion: no travel, the run starts at its final value $final"
-    }
-    set direction [expr {$final > $start ? 1.0 : -1.0}]
-    set band [expr {0.01 * $travel}]
-    set overshoot 0.0
-    set passes 0
-    set side -1
-    foreach value $values {
-        set beyond [expr {$direction * ($value - $final)}]
-        set overshoot [expr {max($overshoot, $beyond)}]
-        if {$beyond > $band && $side < 0} {
-            set side 1
-            incr passes
-        } elseif {$beyond < -$band && $side > 0} {
-            set side -1
-            incr passes
-        }
-    }
-    dict create overshoot $overshoot passes $passes travel $travel \
-        low [tcl::mathfunc::min {*}$values] high [tcl::mathfunc::max {*}$values]
-}
-
 # Transient of MODE (step or release) at CORNER, as a dict of settle times,
 # peak amplifier currents, overshoots, passes and extremes of each bulk and
 # drain
@@ -258,7 +215,7 @@ proc loops::transient {corner iref mode finish {seed {}}} {
             dict set found settle_$side $time
         }
         set rows [lmap row $bulks {list [lindex $row 0] [lindex $row $index]}]
-        dict for {key figure} [excursion $rows $value $edge] {
+        dict for {key figure} [settling::excursion $rows $value $edge] {
             dict set found ${column}_$key $figure
         }
     }

@@ -4,7 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root study ngspice.tcl]
+source [file join $root benches ngspice.tcl]
 source [file join $root designs abbg programming.tcl]
 
 if {[llength $argv] != 2} {

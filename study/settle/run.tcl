@@ -23,7 +23,7 @@ namespace eval settle_run {
 }
 
 source [file join $settle_run::here settle.tcl]
-source [file join [file dirname $settle_run::here] ngspice.tcl]
+source [file join $settle_run::root benches ngspice.tcl]
 source [file join $settle_run::root designs abbg programming.tcl]
 
 # normalised gm from 0.01 to 100000 per volt and zero resistor from 1 mV to

@@ -2,9 +2,8 @@
 # settle.tcl : loop figures from the settle study runs
 # -----------------------------------------------------------------------------
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
-
 namespace eval settle {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable columns {
         ac        {frequency transfer transfer admittance admittance}
         transient {time vbulkp vbulkn}
@@ -12,9 +11,11 @@ namespace eval settle {
     }
     variable least_rows 10
     variable units      64
-    variable band       0.01
-    variable pi         [expr {acos(-1.0)}]
 }
+
+source [file join $settle::root benches ngspice.tcl]
+source [file join $settle::root benches loopgain.tcl]
+source [file join $settle::root benches settling.tcl]
 
 # =============================================================================
 # Reading
@@ -71,65 +72,8 @@ proc settle::read_final {path} {
 }
 
 # =============================================================================
-# Complex values
+# Transfer
 # =============================================================================
-
-proc settle::multiply {left right} {
-    lassign $left a b
-    lassign $right c d
-    list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]
-}
-
-proc settle::divide {left right} {
-    lassign $left a b
-    lassign $right c d
-    set denominator [expr {$c * $c + $d * $d}]
-    if {$denominator == 0} {
-        error "settle::divide: division by zero"
-    }
-    list [expr {($a * $c + $b * $d) / $denominator}] [expr {($b * $c - $a * $d) / $denominator}]
-}
-
-proc settle::magnitude {value} {
-    lassign $value re im
-    expr {hypot($re, $im)}
-}
-
-# Unwrapped phases of VALUES in degrees, the first one taken into
-# (LOW, LOW + 360]
-proc settle::unwrapped {values low} {
-    variable pi
-    set phases {}
-    set previous {}
-    foreach value $values {
-        lassign $value re im
-        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$previous eq ""} {
-            while {$phase <= $low} {
-                set phase [expr {$phase + 360.0}]
-            }
-            while {$phase > $low + 360.0} {
-                set phase [expr {$phase - 360.0}]
-            }
-        } else {
-            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
-        }
-        lappend phases $phase
-        set previous $phase
-    }
-    return $phases
-}
-
-# Frequency at FRACTION of the way from LOW to HIGH in log frequency
-proc settle::between {low high fraction} {
-    expr {$low * pow(double($high) / $low, $fraction)}
-}
-
-proc settle::positive {caller name value} {
-    if {![string is double -strict $value] || !($value > 0)} {
-        error "settle::$caller: $name must be a positive number, not \"$value\""
-    }
-}
 
 # A positive H at the lowest frequency would close the loop as positive
 # feedback and still read as a wide phase margin, so it is refused.
@@ -142,10 +86,6 @@ proc settle::negative_transfer {caller data} {
         error "settle::$caller: H at $frequency Hz has real part $re, expected negative"
     }
 }
-
-# =============================================================================
-# Transfer
-# =============================================================================
 
 # Low-frequency gain, the -3 dB point (edge), the frequency where the phase
 # falls through 45 degrees (reading), and the pole and zero solved from
@@ -262,66 +202,6 @@ proc settle::loop {data gm resistance capacitance} {
     return $found
 }
 
-# Crossover frequency and phase margin of LOOP as a dict of fc and pm.
-# Errors on the crossing carry the code {SETTLE CROSSOVER}.
-proc settle::crossover {loop} {
-    if {[llength $loop] < 2} {
-        error "settle::crossover: needs at least 2 points, got [llength $loop]"
-    }
-    set frequencies {}
-    set magnitudes {}
-    set values {}
-    foreach row $loop {
-        lassign $row frequency re im
-        set magnitude [magnitude [list $re $im]]
-        if {!($magnitude > 0)} {
-            throw {SETTLE CROSSOVER} "settle::crossover: |T| is zero at $frequency Hz"
-        }
-        lappend frequencies $frequency
-        lappend magnitudes $magnitude
-        lappend values [list $re $im]
-    }
-
-    # crossings both ways
-    set count 0
-    set index {}
-    for {set point 1} {$point < [llength $loop]} {incr point} {
-        set left [expr {[lindex $magnitudes $point-1] > 1.0}]
-        set right [expr {[lindex $magnitudes $point] > 1.0}]
-        if {$left != $right} {
-            incr count
-            set index $point
-        }
-    }
-    if {$count == 0} {
-        throw {SETTLE CROSSOVER} [format "settle::crossover: |T| never crosses 0 dB from %g to %g Hz" \
-            [lindex $frequencies 0] [lindex $frequencies end]]
-    }
-    if {$count > 1} {
-        throw {SETTLE CROSSOVER} "settle::crossover: |T| crosses 0 dB $count times"
-    }
-    if {!([lindex $magnitudes 0] > 1.0)} {
-        throw {SETTLE CROSSOVER} [format "settle::crossover: |T| crosses 0 dB going up near %g Hz" \
-            [lindex $frequencies $index]]
-    }
-
-    set left [lindex $magnitudes $index-1]
-    set right [lindex $magnitudes $index]
-    set fraction [expr {log($left) / log($left / $right)}]
-    set fc [between [lindex $frequencies $index-1] [lindex $frequencies $index] $fraction]
-    set phases [unwrapped $values -180.0]
-    set low [lindex $phases $index-1]
-    set phase [expr {$low + $fraction * ([lindex $phases $index] - $low)}]
-    dict create fc $fc pm [expr {180.0 + $phase}]
-}
-
-# Five time constants of a single pole at crossover FC
-proc settle::linear_time {fc} {
-    variable pi
-    positive linear_time crossover $fc
-    expr {5.0 / (2.0 * $pi * $fc)}
-}
-
 # =============================================================================
 # Choice of transconductance and resistance
 # =============================================================================
@@ -419,12 +299,9 @@ proc settle::choose {datasets gms resistances capacitance margin} {
 # =============================================================================
 
 # Settle time of COLUMN after START within 1% of its largest distance
-# from FINAL. The crossing into the band is interpolated on the signed
-# distance, so a response that swings through FINAL between two samples is
-# read where it passes the band edge.
+# from FINAL, by settling::settle_time
 proc settle::step_time {path column final start} {
     variable columns
-    variable band
     set index [lsearch -exact [dict get $columns transient] $column]
     if {$column eq "time" || $index < 0} {
         error "settle::step_time: column must be vbulkp or vbulkn, not \"$column\""
@@ -433,40 +310,17 @@ proc settle::step_time {path column final start} {
         error "settle::step_time: final \"$final\" and start \"$start\" must be numbers"
     }
 
-    set samples {}
-    set largest 0.0
-    foreach row [read_transient $path] {
-        set time [lindex $row 0]
-        if {$time >= $start} {
-            set distance [expr {[lindex $row $index] - $final}]
-            lappend samples [list $time $distance]
-            set largest [expr {max($largest, abs($distance))}]
-        }
-    }
-    if {![llength $samples]} {
+    set rows [lmap row [read_transient $path] {list [lindex $row 0] [lindex $row $index]}]
+    try {
+        settling::settle_time $rows $final $start
+    } trap {SETTLING START} {} {
         error "settle::step_time: $path has no samples at or after $start s"
-    }
-    if {$largest == 0} {
+    } trap {SETTLING STEP} {} {
         error "settle::step_time: $path $column shows no step after $start s"
-    }
-
-    set limit [expr {$band * $largest}]
-    set distance [lindex $samples end 1]
-    if {abs($distance) > $limit} {
+    } trap {SETTLING UNSETTLED} {message options} {
         error [format "settle::step_time: %s %s not settled, ends %g V from the final value, band %g V" \
-            $path $column $distance $limit]
+            $path $column [dict get $options -distance] [dict get $options -band]]
     }
-
-    # last sample outside the band
-    set point [expr {[llength $samples] - 2}]
-    while {abs([lindex $samples $point 1]) <= $limit} {
-        incr point -1
-    }
-    lassign [lindex $samples $point] left_time left
-    lassign [lindex $samples $point+1] right_time right
-    set edge [expr {$left > 0 ? $limit : -$limit}]
-    set fraction [expr {($left - $edge) / ($left - $right)}]
-    expr {$left_time + $fraction * ($right_time - $left_time) - $start}
 }
 
 # =============================================================================

@@ -2,7 +2,7 @@
 # window.tcl : IREF window of the island from body sweeps
 # -----------------------------------------------------------------------------
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] ngspice.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches ngspice.tcl]
 
 namespace eval window {
     variable corners      {tt ss ff}

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# ngspice.tcl : decks, batch runs and output tables of the studies
+# ngspice.tcl : decks, batch runs and output tables
 # -----------------------------------------------------------------------------
 
 namespace eval ngspice {
