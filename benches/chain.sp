@@ -24,9 +24,9 @@ vd3     d3      0  {d3}
 vd4     d4      0  {d4}
 
 xd iin iout g d0 d1 d2 d3 d4 vref vdd vss portil_dac
-xc iout g vref dp dn ibp ibn vdd vss portil_iref
+xc iout g vref dp dn ibp ibn pg nf ng vdd vss portil_iref
 
-.nodeset v(iin)={vdd/2} v(iout)={vdd/2} v(xc.nf)={vdd/2}
+.nodeset v(iin)={vdd/2} v(iout)={vdd/2} v(nf)={vdd/2}
 
 .control
 set noaskquit

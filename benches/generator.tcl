@@ -123,7 +123,7 @@ proc generator::seed {corner line} {
 
     set lines {}
     dict for {name values} [voltage::read_raw $raw] {
-        if {[regexp {^(x[dc]\.|iout$|g$)} $name]} {
+        if {[regexp {^(x[dc]\.|iout$|g$|pg$|nf$|ng$)} $name]} {
             lappend lines ".nodeset v(xabbg.$name)=[lindex $values 0]"
         } elseif {$name eq "iin"} {
             lappend lines ".nodeset v(iin)=[lindex $values 0]"
@@ -137,6 +137,22 @@ proc generator::seed {corner line} {
             lappend lines ".nodeset v([dict get $shared $name])=[lindex $values 0]"
         }
     }
+    # the start-up's logic and the hold as they stand once IREF flows
+    set vdd [dict get $corner vdd]
+    set vddbb [dict get $corner vddbb]
+    set high {x present bias on set t ready}
+    set low {xb rb absent biasb biasn enn onb tb}
+    foreach node $high {
+        lappend lines ".nodeset v(xabbg.xs.$node)=$vdd"
+    }
+    foreach node $low {
+        lappend lines ".nodeset v(xabbg.xs.$node)=0"
+    }
+    lappend lines ".nodeset v(xabbg.en)=$vdd v(xabbg.xl.xh.enb)=0 v(xabbg.xl.xh.hold)=0 v(xabbg.xl.xh.holdb)=$vddbb"
+    foreach node {lb1 lb2 lb3} {
+        lappend lines ".nodeset v(xabbg.xl.xh.$node)=$vddbb"
+    }
+    lappend lines ".nodeset v(xabbg.xl.xh.gate)=0 v(xabbg.xl.xh.sink)=$generator::vssbb"
     set path [file join $folder seed.sp]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -144,7 +160,9 @@ proc generator::seed {corner line} {
     return $path
 }
 
-proc generator::deck {corner line} {
+# Runs the op deck at CORNER for the table's LINE, seeded with the enable
+# held at ENABLE (an ngspice expression), and returns its output table
+proc generator::deck {corner line {enable "{vdd}"}} {
     variable here
     variable columns
     variable vssbb
@@ -158,10 +176,28 @@ proc generator::deck {corner line} {
         @SEED@ [seed $corner $line]]
 
     # feed devices, found in the deck as filled
-    ngspice::fill [file join $here op.sp] $deck [list {*}$values @DPFEED@ 0 @DNFEED@ 0]
+    ngspice::fill [file join $here op.sp] $deck [list {*}$values @DPFEED@ 0 @DNFEED@ 0 @FORCE@ ""]
     set devices [voltage::devices [list $deck {*}[replica::included [dict get $corner netlist]]]]
     lappend values @DPFEED@ [feed $devices xabbg.xc xabbg.dp] @DNFEED@ [feed $devices xabbg.xc xabbg.dn]
-    ngspice::fill [file join $here op.sp] $deck $values
+
+    # The enable latch makes the whole generator's .op fall back to a
+    # pseudo-transient at tt -20 C 0.72 V, which starts from the hold. The
+    # generator with its enable held by a source converges, and every node
+    # of it seeds the free run.
+    set forced [file join $folder forced]
+    ngspice::fill [file join $here op.sp] $forced.sp [dict replace $values \
+        @OUTPUT@ $forced @RAW@ $forced.raw @FORCE@ "vforce xabbg.en 0 $enable"]
+    ngspice::batch [list $forced.sp] 1
+    set lines {}
+    dict for {name values_at} [voltage::read_raw $forced.raw] {
+        lappend lines ".nodeset v($name)=[lindex $values_at 0]"
+    }
+    set seed [file join $folder seed_forced.sp]
+    set channel [open $seed w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    ngspice::fill [file join $here op.sp] $deck [dict replace $values @SEED@ $seed @FORCE@ ""]
     ngspice::batch [list $deck] 1
     return $output
 }

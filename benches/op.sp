@@ -20,7 +20,7 @@ va4     a4      0  {vdd/2}
 vpwr1   vdd     vpwr1  0
 vpwr4   vdd     vpwr4  0
 
-* DAC input, code, bias selection and enable
+* DAC input, code and bias selection
 iin     0       iin  {iin}
 vd0     d0      0  {d0}
 vd1     d1      0  {d1}
@@ -31,17 +31,18 @@ vsp0    sp0     0  {sp0}
 vsp1    sp1     0  {sp1}
 vsn0    sn0     0  {sn0}
 vsn1    sn1     0  {sn1}
-ven     en      0  {vdd}
 
-xabbg vbulkp vbulkn vdd vss vddbb vssbb vref iin d0 d1 d2 d3 d4 sp0 sp1 sn0 sn1 en
+xabbg vbulkp vbulkn vdd vss vddbb vssbb vref iin d0 d1 d2 d3 d4 sp0 sp1 sn0 sn1
 + a1 y1 vpwr1 a4 y4 vpwr4 portil_abbg
 
 * First guess from the loops on ideal feeds and the chain alone at this
-* corner. Without it the .op falls back to a pseudo-transient at some cold
-* points and ends in a false state, with the DAC's servo off or a bulk
-* forward biased.
+* corner, and then from the whole generator with its enable held high.
+* Without it the .op falls back to a pseudo-transient at some cold points
+* and ends in a false state, with the DAC's servo off, a bulk forward
+* biased or the bulks still held.
 .option itl1=500
 .include "@SEED@"
+@FORCE@
 
 .control
 set noaskquit

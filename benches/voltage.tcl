@@ -269,101 +269,114 @@ proc voltage::read_raw {path} {
     if {![file isfile $path]} {
         error "voltage::read_raw: no raw file \"$path\""
     }
+
+    # The file is read a line at a time, because a transient's raw file
+    # held whole as lines and fields takes gigabytes in Tcl.
     set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set lines [split [string map {\r ""} $text] \n]
-
-    # header
-    set header [dict create]
-    set line_number 0
-    while 1 {
-        if {$line_number >= [llength $lines]} {
-            error "voltage::read_raw: $path has no Variables line"
-        }
-        set line [lindex $lines $line_number]
-        incr line_number
-        if {![regexp {^([A-Za-z][A-Za-z. ]*):\s*(.*)$} $line -> key value]} {
-            error "voltage::read_raw: $path line $line_number is not a header line: \"$line\""
-        }
-        if {$key eq "Variables"} {
-            break
-        }
-        dict set header $key [string trim $value]
-    }
-    foreach key {Title Date Plotname Flags {No. Variables} {No. Points}} {
-        if {![dict exists $header $key]} {
-            error "voltage::read_raw: $path has no $key line"
-        }
-    }
-    set flags [dict get $header Flags]
-    if {"complex" in $flags || "real" ni $flags} {
-        error "voltage::read_raw: $path has flags \"$flags\", expected a real plot"
-    }
-    foreach {key name} {{No. Variables} count {No. Points} points} {
-        set value [dict get $header $key]
-        if {![regexp {^[1-9][0-9]*$} $value]} {
-            error "voltage::read_raw: $path has $key \"$value\", expected a whole number above 0"
-        }
-        set $name $value
-    }
-
-    # variables
-    set names {}
-    set keep {}
-    for {set index 0} {$index < $count} {incr index} {
-        set line [lindex $lines $line_number]
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 3 || [lindex $fields 0] ne $index} {
-            error "voltage::read_raw: $path line $line_number is not variable $index: \"$line\""
-        }
-        lassign $fields -> name type
-        set name [string tolower $name]
-        regexp {^v\((.*)\)$} $name -> name
-        set voltage [expr {$type eq "voltage" && ![string match *#branch $name]}]
-        if {$voltage && $name in $names} {
-            error "voltage::read_raw: $path has the vector $name twice"
-        }
-        lappend names $name
-        lappend keep $voltage
-    }
-    set line [string trim [lindex $lines $line_number]]
-    incr line_number
-    if {$line ne "Values:"} {
-        error "voltage::read_raw: $path line $line_number is \"$line\", expected Values: of an ASCII raw file"
-    }
-
-    # values, each point an index and one value a variable
-    set block [lrange $lines $line_number end]
-    set next [lsearch -regexp $block {^Title:}]
-    if {$next >= 0} {
-        error "voltage::read_raw: $path holds more than one plot"
-    }
-    set fields [regexp -all -inline {\S+} [join $block \n]]
-    set expected [expr {$points * ($count + 1)}]
-    if {[llength $fields] != $expected} {
-        error "voltage::read_raw: $path has [llength $fields] fields of values, expected $expected for $points points of $count variables"
-    }
-    set columns [lrepeat $count {}]
-    set position 0
-    for {set point 0} {$point < $points} {incr point} {
-        set index [lindex $fields $position]
-        incr position
-        if {$index ne $point} {
-            error "voltage::read_raw: $path point $point has index \"$index\""
-        }
-        for {set variable 0} {$variable < $count} {incr variable} {
-            set value [lindex $fields $position]
-            incr position
-            if {[string first , $value] >= 0} {
-                error "voltage::read_raw: $path point $point has the complex value \"$value\" in a real plot"
+    try {
+        # header
+        set header [dict create]
+        set line_number 0
+        while 1 {
+            if {[gets $channel line] < 0} {
+                error "voltage::read_raw: $path has no Variables line"
             }
-            if {![regexp $number $value]} {
-                error "voltage::read_raw: $path point $point has \"$value\" for [lindex $names $variable], not a number"
+            set line [string map {\r ""} $line]
+            incr line_number
+            if {![regexp {^([A-Za-z][A-Za-z. ]*):\s*(.*)$} $line -> key value]} {
+                error "voltage::read_raw: $path line $line_number is not a header line: \"$line\""
             }
-            lset columns $variable end+1 $value
+            if {$key eq "Variables"} {
+                break
+            }
+            dict set header $key [string trim $value]
         }
+        foreach key {Title Date Plotname Flags {No. Variables} {No. Points}} {
+            if {![dict exists $header $key]} {
+                error "voltage::read_raw: $path has no $key line"
+            }
+        }
+        set flags [dict get $header Flags]
+        if {"complex" in $flags || "real" ni $flags} {
+            error "voltage::read_raw: $path has flags \"$flags\", expected a real plot"
+        }
+        foreach {key name} {{No. Variables} count {No. Points} points} {
+            set value [dict get $header $key]
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                error "voltage::read_raw: $path has $key \"$value\", expected a whole number above 0"
+            }
+            set $name $value
+        }
+
+        # variables
+        set names {}
+        set keep {}
+        for {set index 0} {$index < $count} {incr index} {
+            set line [expr {[gets $channel line] < 0 ? "" : [string map {\r ""} $line]}]
+            incr line_number
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] < 3 || [lindex $fields 0] ne $index} {
+                error "voltage::read_raw: $path line $line_number is not variable $index: \"$line\""
+            }
+            lassign $fields -> name type
+            set name [string tolower $name]
+            regexp {^v\((.*)\)$} $name -> name
+            set voltage [expr {$type eq "voltage" && ![string match *#branch $name]}]
+            if {$voltage && $name in $names} {
+                error "voltage::read_raw: $path has the vector $name twice"
+            }
+            lappend names $name
+            lappend keep $voltage
+        }
+        set line [expr {[gets $channel line] < 0 ? "" : [string trim [string map {\r ""} $line]]}]
+        incr line_number
+        if {$line ne "Values:"} {
+            error "voltage::read_raw: $path line $line_number is \"$line\", expected Values: of an ASCII raw file"
+        }
+
+        # values, each point an index and one value a variable
+        set expected [expr {$points * ($count + 1)}]
+        set columns [lrepeat $count {}]
+        set total 0
+        set point 0
+        set variable -1
+        while {[gets $channel line] >= 0} {
+            if {[string match Title:* $line]} {
+                error "voltage::read_raw: $path holds more than one plot"
+            }
+            foreach field [regexp -all -inline {\S+} $line] {
+                incr total
+                if {$total > $expected} {
+                    continue
+                }
+                if {$variable < 0} {
+                    if {$field ne $point} {
+                        error "voltage::read_raw: $path point $point has index \"$field\""
+                    }
+                    set variable 0
+                    continue
+                }
+                if {[string first , $field] >= 0} {
+                    error "voltage::read_raw: $path point $point has the complex value \"$field\" in a real plot"
+                }
+                if {![regexp $number $field]} {
+                    error "voltage::read_raw: $path point $point has \"$field\" for [lindex $names $variable], not a number"
+                }
+                if {[lindex $keep $variable]} {
+                    lset columns $variable end+1 $field
+                }
+                incr variable
+                if {$variable == $count} {
+                    set variable -1
+                    incr point
+                }
+            }
+        }
+        if {$total != $expected} {
+            error "voltage::read_raw: $path has $total fields of values, expected $expected for $points points of $count variables"
+        }
+    } finally {
+        close $channel
     }
 
     set vectors [dict create]

@@ -6,8 +6,9 @@
 * reference each have their drain held at VREF by a servo on their common
 * gate, so every copy sees the drain voltage of DP and DN in the settled
 * loops. DN takes 64 x IREF, DP sinks 64 x IREF, IBP and IBN each sink
-* 16 x IREF through a thick cascode. BIAS is the DAC's reference gate.
-.subckt portil_iref IOUT BIAS VREF DP DN IBP IBN VDD VSS
+* 16 x IREF through a thick cascode. BIAS is the DAC's reference gate. PG,
+* NF and NG are brought out for the start-up circuit.
+.subckt portil_iref IOUT BIAS VREF DP DN IBP IBN PG NF NG VDD VSS
 
 * P reference, four units of 16 IREF
 XPR1    IOUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4

@@ -18,5 +18,5 @@ XP      VBULKP VBULKP DP DPREF IBP SP0 SP1 VREF VDD VSS VDDBB portil_loop_p
 XN      VBULKN VBULKN DN DNREF IBN SN0 SN1 VREF VDD VSS VDDBB VSSBB portil_loop_n
 
 * hold at zero bias
-XH      EN VBULKP VBULKN VDD VSS VDDBB VSSBB portil_hold
+XH      EN VBULKP VBULKN VDD VSS VDDBB VSSBB VREF DPREF DNREF portil_hold
 .ends portil_loops

@@ -19,7 +19,7 @@ xi      vbulkp vbulkn vdd vss vref dp dn dpref dnref a1 y1 vpwr1 a4 y4 vpwr4
 + portil_island
 xp      outp vbulkp dp dpref ibp sp0 sp1 vref vdd vss vddbb portil_loop_p
 xn      outn vbulkn dn dnref ibn sn0 sn1 vref vdd vss vddbb vssbb portil_loop_n
-xh      en vbulkp vbulkn vdd vss vddbb vssbb portil_hold
+xh      en vbulkp vbulkn vdd vss vddbb vssbb vref dpref dnref portil_hold
 vtestp  outp    vbulkp dc 0 ac 1
 vproben outn    vbulkn 0
 
