@@ -23,10 +23,11 @@ XKG     G VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
 XKN     NG VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
 
 * IIN present: the reference drain sits at VREF or above while IIN flows
-* and falls to VSS through its junctions without it. The inverter trips
-* far below VREF, and its weak load passes next to nothing at VREF.
-XRP     RB REF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=8
-XRN     RB REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* and falls towards VSS through the units without it. The inverter trips
+* at 0.13 to 0.27 V, well below VREF, and its high-threshold load passes
+* next to nothing at VREF.
+XRP     RB REF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=2
+XRN     RB REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
 
 * IREF present: half a P reference unit against one DAC unit, X high once
 * the P reference carries more than 8 / code of its programmed current.
