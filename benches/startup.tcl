@@ -12,8 +12,12 @@ namespace eval startup {
         ss {-20 200e-6 27 200e-6 110 200e-6}
         ff {-20 200e-6 27 200e-6 110 200e-6}
     }
+    # The largest step is a ten-thousandth of the run: at a two-thousandth,
+    # the floating node between two off devices of a logic gate jumped to
+    # -1.85 V in one step at ff 110 C 0.88 V, which the check then read.
     variable rise    1e-6
     variable samples 2000
+    variable steps   10000
 
     # body range of the island's bulks, Portil Architecture, section 3
     variable forward_p 0.1
@@ -237,6 +241,7 @@ proc startup::run {corner line length {removal {}}} {
     variable here
     variable rise
     variable samples
+    variable steps
     variable columns
     set folder [dict get $corner folder]
     set output [file join $folder startup.txt]
@@ -246,7 +251,7 @@ proc startup::run {corner line length {removal {}}} {
         @IIN@ [format %.6e [dict get $line iin]] @VSSBB@ $generator::vssbb @RISE@ [format %.4e $rise] \
         @OUTPUT@ $output @RAW@ $raw \
         @STEP@ [format %.4e [expr {$length / $samples}]] @FINISH@ [format %.6e $length] \
-        @MAXSTEP@ [format %.4e [expr {$length / $samples}]] \
+        @MAXSTEP@ [format %.4e [expr {$length / $steps}]] \
         @REMOVAL@ [expr {$removal eq "" ? "" : [format " %.6e {iin} %.6e 0" $removal [expr {$removal + $rise}]]}] \
         {*}[generator::code $line] {*}[replica::selection $corner]]
 
