@@ -12,19 +12,20 @@
 XIP     ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XIN     ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
-* level shift to VDDBB, HOLD high while EN is low. Each load is four long
-* devices in series, so that the thick inputs, which see only VDD on their
-* gates, overcome them at ss -20 C 0.72 V.
+* level shift to VDDBB, HOLD high while EN is low. Each load is a long
+* switch under three long devices that are always on, so that the thick
+* inputs, which see only VDD on their gates, overcome it at ss -20 C
+* 0.72 V, and no node of the load floats while the switch is off.
 XLN1    HOLD  EN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5
 XLN2    HOLDB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5
-XLP1A   HOLDB HOLD  LB1 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLP1B   LB1 HOLD  LB2 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLP1C   LB2 HOLD  LB3 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLP1D   LB3 HOLD  VDDBB VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLP2A   HOLD  HOLDB LA1 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLP2B   LA1 HOLDB LA2 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLP2C   LA2 HOLDB LA3 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLP2D   LA3 HOLDB VDDBB VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLP1A   LB1 HOLD  VDDBB VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLP1B   LB2 VSS LB1 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLP1C   LB3 VSS LB2 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLP1D   HOLDB VSS LB3 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLP2A   LA1 HOLDB VDDBB VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLP2B   LA2 VSS LA1 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLP2C   LA3 VSS LA2 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLP2D   HOLD VSS LA3 VDDBB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 
 * The weak loads cannot set the shifter while the supplies ramp, so HOLD is
 * coupled to VDDBB, HOLDB and EN to VSS, and the shifter powers up holding
