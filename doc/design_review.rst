@@ -5,7 +5,7 @@ ABBG Design Review
 1 Method
 ========
 
-The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, the review of the revised plan in section 4, the review of the loops at transistor level in section 5, that of their large-signal path in section 6 and that of the IREF chain in section 7.
+The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, the review of the revised plan in section 4, the review of the loops at transistor level in section 5, that of their large-signal path in section 6, that of the IREF chain in section 7 and that of the start-up circuit in section 8.
 
 2 First Review
 ==============
@@ -35,12 +35,12 @@ The findings of the first review are listed below, most serious first. The last 
      - The settling budget does not close. Chain start-up, slew and linear settling add to 132 us, and the replica gmb/gds spreads 7 times across the window.
      - critical
      - k = 64, a 70 us design target split into start-up, slew and five time constants, amplifier gm that tracks the replica.
-     - loops study, section 5: 10% feed steps at all 27 points and releases from the hold at 0.8 V on the schematic (run L1). The startup bench at tt 27 0.8, tt 110 0.8 and ss 27 0.72 comes with the IREF chain, then extracted with the top layout.
+     - loops study, section 5: 10% feed steps at all 27 points and releases from the hold at 0.8 V on the schematic (run L1). The startup bench (``benches/startup.tcl``) runs in ``signoff run`` at all 27 points on the schematic of ``portil_abbg``, rows ``settle_*``: the four warm rows settle within 100 us (21 to 93 us, run S5), tt 27 °C and the four cold rows do not; on the extracted top it comes with the top layout.
    * - DR4
      - The DAC reference node, charged by IIN alone through every unit gate, takes 37 to 270 us to settle. Until the sinks conduct, a biased amplifier drives its bulk toward the wrong rail.
      - critical
      - A start-up circuit that injects current until the mirrors conduct, amplifiers disabled and bulks held at zero bias until IREF flows, IIN stepped with the supplies.
-     - startup bench printing the reference settle time beside bulk_settle_us. Comes with the loop design. The DAC's mirror array is laid out with a unit of W 0.5 um by L 2 um, and on the extracted array its reference node alone has a time constant of 3.0 us at tt 27 °C, 19.5 us at ss 27 °C and 219 us at tt -20 °C ("Reference Node of the DAC Mirror Array", run M1).
+     - startup bench (``benches/startup.tcl``) in ``signoff run``, which prints ``iref_99_us``, the time at which IREF reaches 99% of its final value, and ``enable_us`` beside ``bulk_settle_us``. The start-up circuit (``portil_startup``, section 8) injects into the DAC and N reference gates, holds the P reference off until the DAC conducts, and keeps the bulks held until IREF and the amplifiers' bias are present. IREF reaches 99% at 2.1 to 7.9 us at the four warm rows and at 39 to 43 us at tt 27 °C, and not within 200 us at the four cold rows (generator study, run S5). The DAC's mirror array is laid out with a unit of W 0.5 um by L 2 um, and on the extracted array its reference node alone has a time constant of 3.0 us at tt 27 °C, 19.5 us at ss 27 °C and 219 us at tt -20 °C ("Reference Node of the DAC Mirror Array", run M1).
    * - DR5
      - Thin-oxide devices see more than 1.95 V: DAC switches under a 2.5 V node, MNR drains at 3.2 V when the feed cannot be sunk, bulks railed at code 0.
      - major
@@ -70,7 +70,7 @@ The findings of the first review are listed below, most serious first. The last 
      - VBULKN can end near 0 V, where a band of 1% of its final value vanishes and no response settles.
      - major
      - The settle band is 1% of each bulk's largest distance from its final value after t = 0.
-     - a test of the settle measurement with a bulk that ends at 0 V and one that overshoots. Comes with the startup bench in the loop design.
+     - ``settling::settle_time`` (``benches/settling.tcl``), which the startup bench calls, with tests ``settling-*`` in ``tests/settling.test``: ``settling-zero-final`` and ``settling-overshoot`` (a bulk that ends at 0 V, and one that overshoots), and ``startup-settle-zero-final`` in ``tests/startup.test``. The band is 1% of the largest distance from the final value after t = 0.
    * - DR11
      - The study's cold lower window edge was ngspice's default gmin of 1 pS across 2.8 V, not device leakage.
      - minor
@@ -85,7 +85,7 @@ The findings of the first review are listed below, most serious first. The last 
      - At power-up the extracted coupling between the bulks lifts VBULKN to +0.25 V within 0.3 us and forward-biases the isolated p-well.
      - minor
      - Bulk capacitors to VSS dominate the coupling, and the bulks are held at zero bias until IREF flows.
-     - startup bench printing the largest VBULKN and the smallest VBULKP minus VBULKN. Comes with the loop design.
+     - startup bench in ``signoff run``, ``vbulkn_high_v`` and ``bulk_gap_min_v``. With the bulk capacitors to VSS and the hold on from power-up, VBULKN rises to 0.08 to 0.18 V at most while the supplies ramp over 1 us, inside the body range, and VBULKP never falls below VBULKN (run S5).
 
 3 Second Review
 ===============
@@ -105,7 +105,7 @@ A second review of the plan worked three cases from the plan and the specificati
      - The settle figure compares each bulk with its own value at the end of the run. If the loops never start before the run ends, the bulks rest at VDD and VSS and the figure is a few microseconds. A bulk that creeps with a 600 us time constant also passes, because the band is taken from where it ends.
      - critical
      - Holds for the plan as written. No startup bench exists yet, so nothing was simulated. Rule for the startup bench: each bulk's final value is taken from the closed-loop DC operating point at the same corner and supply, and the bench fails when either bulk ends the transient more than 1% of its step away from it.
-     - pending row ``portil:review:settle_final_value``, with a test of the settle measurement on a loop that never starts and on a slow creep. Comes with the startup bench in the loop design.
+     - startup bench in ``signoff run``: the final values come from the op bench's closed-loop operating point at the same corner and supply, and a bulk that ends the run outside its band is reported as not settled with the run's length as its figure. Tests ``settling-stuck``, ``settling-creeping``, ``settling-creeping-outside`` and ``settling-creeping-inside`` (``tests/settling.test``), and the startup tests of a bulk stuck at its start and one ending outside its band (``tests/startup.test``).
    * - 2
      - At tt 27 °C 0.72 V the window ends at 85 pA, so 100 pA is out of reach, and each tt room row spans all three supplies.
      - major
@@ -195,7 +195,7 @@ The loops moved to form b of the settle study (a matched off array on each ampli
      - At code 0, or with IIN absent and EN high, every amplifier bias is zero, so nothing sets either bulk.
      - major
      - Holds. The enable must fall whenever IREF is absent, which belongs to the start-up circuit.
-     - comes with the start-up circuit. The generator study's code 0 runs with EN high (run X2) show the floating bulks at ss -20 °C, with island devices at a VBS down to -2.35 V (pending rows ``portil:review:iref_absent`` and ``portil:check:device_voltage``).
+     - The start-up circuit's enable falls whenever IREF is absent: its IREF detector reads code 0 and its IIN detector a missing IIN (section 8, DR48). Generator study, run C3: at code 0 and without IIN the operating point holds both bulks at zero bias at the 27 points; run R1: with IIN removed at 150 us the enable falls 2.1 us (ff 110 °C 0.88 V), 7.9 us (tt 110 °C 0.72 V) and 105 us (tt 27 °C 0.8 V) later, as the DAC reference's drain decays through the units.
    * - DR24
      - At the -20 °C rows the default abstol of 1 pA and the gmin of 1e-15 S (about 0.8 fA a P off unit) are near the reference pseudo-resistors' 1.6 and 3.2 x IREF, so the simulated DPREF and DNREF offsets carry a tolerance term.
      - major
@@ -204,8 +204,8 @@ The loops moved to form b of the settle study (a matched off array on each ampli
    * - DR25
      - A cross-coupled level shifter with a 2/0.5 um thick nfet input cannot flip against a 0.42/4 um thick pfet at ss -20 °C 0.72 V.
      - minor
-     - Does not hold for the sizes built (50/0.5 um inputs against 0.42/20 um loads): in run L3 the hold let both bulks go at ss -20 °C 0.72 V.
-     - loops study, run L3: the release at ss -20 °C 0.72 V, where the hold let both bulks go (section 9).
+     - Holds for the sizes of run L3 (50/0.5 um inputs against 0.42/20 um loads), whose release at ss -20 °C 0.72 V did not show it: at that point HOLD stays at 2.55 V after EN rises (DR49, and a development deck that is not kept). The inputs are now 100/0.5 um and each load four 0.42/20 um devices in series.
+     - generator study, hold run H1: at every point of the grid the hold keeps both bulks within 7 uV of their rails from power-up and releases 0.07 to 0.37 us after EN, the slowest at ss -20 °C 0.72 V.
    * - DR26
      - A lower plate node shared by both bulk capacitors would couple the slew of one bulk into the other.
      - minor
@@ -249,8 +249,8 @@ Released from the hold on the extracted island, the loops of section 5 rang and 
    * - DR31
      - The amplifiers' bias nodes charge from 16 x IREF and take 24 to 52 us to settle at tt 27 °C.
      - major
-     - Not built here. The precharge of the bias nodes belongs to the start-up circuit.
-     - comes with the start-up circuit and its startup bench.
+     - Fixed at the warm rows. While the hold is on, sixteen DAC units sink IIN from each bias diode, so the diode and every mirror of it carry 3.5 to 4.8 times their final current, and the enable waits for both diodes to carry twice theirs and a timer after the precharge ends.
+     - startup bench in ``signoff run``, ``ibp_settle_us`` to ``an_g_settle_us``: each bias node settles before the bulks at the warm rows (run S5, "Generator Operating Point", section 8). At tt 27 °C the timer holds the enable until 122 to 132 us (DR46).
    * - DR32
      - A thin nfet_01v8 bias sink into a thick PMOS diode near 2.5 V sees more than 1.95 V and copies 31 to 46% high.
      - major
@@ -260,7 +260,7 @@ Released from the hold on the extracted island, the loops of section 5 rang and 
      - At 0.72 V the P loops settle only 33 to 49 mV above VDD - 0.1 V, so a forward limit with 45 mV of tolerance would hold VBULKP off its value.
      - major
      - Fixed without mismatch. The forward trip is VDD - (VDDBB - VDD) / 27 from a stack of equal diodes, and lies 86.0 to 94.1 mV below VDD at 26 of 27 points (1.0 mV to the band's edge at -20 °C 0.88 V). L3's P operating points at 0.72 V lie 37 to 67 mV below VDD, 24 to 57 mV above the trip.
-     - limits study, run B2; loops study, run L3, section 3.
+     - limits study, run B2; loops study, run L3, section 3. The startup bench prints ``forward_margin_v`` from power-up: the forward limit's reference stack has not settled when the hold lets go at tt 27 °C, so VBULKP falls 0.25 V below VDD at 0.72 V for about 30 us (run S5, pending row ``portil:review:limit_power_up``).
 
 7 Review of the IREF Chain
 ==========================
@@ -311,3 +311,58 @@ The IREF chain departs from the plan in two ways (Portil Architecture, sections 
      - critical
      - Fixed. The DAC servo's tail comes from four copies of the DAC unit through a pfet_01v8_lvt diode, so it holds at every code.
      - generator study, run X2 with codes 0, 16 and 31; device-voltage check.
+
+8 Review of the Start-Up
+========================
+
+The start-up circuit (``portil_startup``, Portil Architecture, section 4.6) brings the IREF chain up from power-up, precharges the amplifiers' bias diodes while the hold is on, and drives the loops' enable. Followers from VDD charge the DAC and N reference gates while each reference's drain stands a threshold above its gate, and the P reference is held off until the DAC's gate rises. The enable is latched and falls whenever IREF is absent. The first version was reviewed by one independent review, which was given the requirements, the plan and a description of the circuit, built its own ngspice decks at schematic level and read none of the project's netlists. Its findings are DR46 to DR53. The circuit was then revised as the table says, and the revision was run here with the startup bench (``benches/startup.tcl``) in the generator study ("Generator Operating Point", runs S5, C3, R1 and X3) and the hold study (run H1). The revision itself was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - DR46
+     - At tt 27 °C the bias timer, 0.2 pF charged by one P reference unit at 16 x IREF (0.98 nA), runs 82 to 94 us, so the enable rises at 117 to 145 us and the bulks are held past 100 us.
+     - critical
+     - Holds. The timer scales as 1 / IREF, as the bias nodes it waits for do, and now starts only once the precharge has ended. At tt 27 °C the enable still rises at 122 to 132 us (run S5). The row is also out of reach for the loops' own release (DR41, DR45), and the amplifier revision for the typical row takes both up.
+     - startup bench, ``enable_us`` at tt 27 °C; pending row ``abbg:spec:settle_tt_room/schematic``.
+   * - DR47
+     - The chain's start scales as 1 / IIN, because only IIN charges the DAC reference's drain before the followers conduct. At tt 27 °C 0.8 V the IREF detector rises at 47 to 50 us, against about 20 us that the plan allows for chain and bias.
+     - critical
+     - Holds. No injection from a source other than IIN was built, because the review's trial of one left the enable stuck high with IIN missing. IREF reaches 99% of its final value at 39 to 43 us at tt 27 °C (run S5).
+     - startup bench, ``iref_99_us``; pending row ``portil:review:chain_speed``.
+   * - DR48
+     - With IIN removed while the generator runs, the enable never falls at ff 110 °C 0.88 V, tt 110 °C 0.72 V and tt 27 °C 0.8 V, because the IREF detector compares two currents that both come from the DAC's gate, and once the gate has fallen the off P unit's leakage wins over the keepers.
+     - critical
+     - Fixed. A second detector reads the DAC reference's drain, the IIN pin, which sits at VREF or above while IIN flows and falls to VSS through its junctions without it, through an inverter that trips far below VREF. The enable needs both detectors.
+     - generator study, run R1 (IIN removed at 150 us); code runs without IIN at the 27 points (run C3).
+   * - DR49
+     - At ss -20 °C 0.72 V the hold's level shifter cannot release: its W 50 um thick inputs give 0.73 uA against 1.57 uA from the W 0.42 um L 20 um loads, so HOLD stays at 2.55 V and VBULKP stays tied to VDD. This contradicts DR25's answer.
+     - critical
+     - Fixed. The inputs are W 100 um and each load is four L 20 um devices in series. A development deck of the old sizes, which is not kept, confirmed the case.
+     - hold study, run H1: the hold holds and releases at all 27 points.
+   * - DR50
+     - At code 0 with IIN present the precharge keeps the bias detectors low, so the timer is not cleared and charges up, and at the next code step the enable rises 0.1 us after the IREF detector, with IREF at 0.90 of its final value.
+     - major
+     - Fixed. The timer is cleared by the bias latch, which the IREF detectors reset.
+     - code runs of run C3 (code 0 with EN low at every point).
+   * - DR51
+     - At the warm rows the enable rises while IREF is 1.12 to 1.48 times its final value, because the timer is shorter than the servos' recovery from the followers' overshoot.
+     - major
+     - Holds in part. The precharge now ends when both bias diodes carry twice their current, and the timer runs after it. At the enable IREF is 0.96 to 1.25 times its final value at the warm rows, and it moves between 0.90 and 1.25 times it in the first microseconds after (run S5), while the five warm rows still settle within 100 us.
+     - startup bench, IREF read on the P reference (run S5); pending row ``portil:review:feed_overshoot``.
+   * - DR52
+     - When the precharge is switched off, its 32 DAC units' drains fall to VSS and pull charge from the DAC's gate, so IREF dips to 0.87 to 0.89 of its final value just as the bulks start to move.
+     - major
+     - Holds in part. The switching now happens at the bias latch, before the timer, so that the chain recovers for the timer's length while the bulks are still held, but at ff 110 °C the timer is about 2 us and IREF is still off by up to 25% at the enable. The units still share the DAC's gate, and a buffered gate for them was not built.
+     - startup bench, IREF after the enable (run S5); pending row ``portil:review:feed_overshoot``.
+   * - DR53
+     - In the settled state the start-up draws 220 nA at ff 110 °C 0.88 V (timer 37 nA, IREF detector 20 nA, bias detectors 41 nA each on VDD and 40 nA each on VDDBB), leaving 30 nA of the supply row for layout leakage.
+     - major
+     - Fixed. The timer draws nothing once charged, the bias detectors' pull-ups turn off with the bias latch, the IREF detector draws IIN / 16, and the logic is long-channel, whose leakage at ff 110 °C had been 110 nA. The bias detectors' thick copies stay on at 8 x IREF each, because a thick switch with VDD on its gate could not pass the precharge's current.
+     - op bench, ``generator_current_ua`` at ff 110 °C 0.88 V: 3.787 uA with the start-up on the schematic (run S5), against 3.736 uA on the tree without it (development run of the same study, not kept).

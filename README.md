@@ -39,10 +39,10 @@ The repository is laid out as follows.
 | `portil/`       | the Tcl package, with `leaf/` for the hand-drawn cells |
 | `checks/`       | the project's own layout checks (`centroid.tcl`) |
 | `designs/abbg/` | build scripts and schematics of the generator's cells, and the IREF programming table |
-| `benches/`      | the benches that signoff runs (op, loops, loop) and the device-voltage check |
+| `benches/`      | the benches that signoff runs (op, startup, loops, loop), the code they run (ngspice decks and tables, settle and loop-gain figures) and the device-voltage check |
 | `signoff/`      | `abbg.toml`, the locked limits and the pending list |
 | `tests/`        | tcltest suite and `misses`, the list of failing cases kept in it |
-| `study/`        | studies with their decks and short reports |
+| `study/`        | studies with their decks and short reports; they call the benches' code, never the reverse |
 | `doc/`          | library description and the design review table |
 
 ## 4 Use
@@ -90,14 +90,14 @@ The pins of `portil_loops` are listed below.
 | DN     | input  | N replica drain, takes 64 x IREF |
 | IBP, IBN | input | amplifier bias, each sinks 16 x IREF at about VDDBB - 1 V |
 | SP0, SP1, SN0, SN1 | input | VDD logic; bias ratio of AP and AN, 1 + S0 + 2 x S1 tail units |
-| EN     | input  | VDD logic; low holds VBULKP at VDD and VBULKN at VSS |
+| EN     | input  | VDD logic; low holds VBULKP at VDD, VBULKN at VSS and the reference arrays' drains at VREF |
 | A1, Y1, VPWR1, A4, Y4, VPWR4 | load cells | inv_1 and inv_4 inputs, outputs and supplies |
 
 Two command benches run them in `signoff run`: `loops` (`benches/loops.tcl`, the operating point with ideal feeds and bias from the programming table) and `loop` (`benches/loop.tcl`, the loop gain of each loop broken at its bulk). Their figures and the study that covers all 27 points are in "Replica Loops at Transistor Level" (`study/loops/report.md`). The bulk limits' trip points at the 27 points are in "Bulk Limits of the Error Amplifiers" (`study/limits/report.md`).
 
 ## 7 IREF Chain and Top Schematic
 
-`portil_abbg` is the generator's top schematic. It holds the DAC (`portil_dac`), the IREF copies (`portil_iref`) and `portil_loops`. The DAC's 16 reference units take IIN, and each of its five weights is steered to IOUT or to VDD, so IOUT sinks code x IIN / 16, which is 64 x IREF. IOUT is the drain of the P reference, four pfet_01v8_lvt units on VDD. Copies of it feed DN and the N reference, whose copies sink DP and the two amplifier bias currents. Each bias sink has a thick cascode with its gate on VDD. Every reference drain is held at VREF by a servo on its common gate (`portil_servo_n` for the P reference, `portil_servo_p` for the DAC and the N reference), so each copy sees the drain voltage of DP and DN in the settled loops. The start-up circuit is not built yet, so EN is a pin that the bench drives.
+`portil_abbg` is the generator's top schematic. It holds the DAC (`portil_dac`), the IREF copies (`portil_iref`) and `portil_loops`. The DAC's 16 reference units take IIN, and each of its five weights is steered to IOUT or to VDD, so IOUT sinks code x IIN / 16, which is 64 x IREF. IOUT is the drain of the P reference, four pfet_01v8_lvt units on VDD. Copies of it feed DN and the N reference, whose copies sink DP and the two amplifier bias currents. Each bias sink has a thick cascode with its gate on VDD. Every reference drain is held at VREF by a servo on its common gate (`portil_servo_n` for the P reference, `portil_servo_p` for the DAC and the N reference), so each copy sees the drain voltage of DP and DN in the settled loops. The start-up circuit `portil_startup` brings the chain up from power-up and drives the loops' enable (section 8).
 
 The pins of `portil_abbg` are listed below.
 
@@ -109,7 +109,12 @@ The pins of `portil_abbg` are listed below.
 | IIN    | input  | DAC reference current, into the pin, which sits at VREF |
 | D0 to D4 | input | VDD logic; DAC code |
 | SP0, SP1, SN0, SN1 | input | VDD logic; bias ratio of AP and AN, 1 + S0 + 2 x S1 tail units |
-| EN     | input  | VDD logic; low holds VBULKP at VDD and VBULKN at VSS |
 | A1, Y1, VPWR1, A4, Y4, VPWR4 | load cells | inv_1 and inv_4 inputs, outputs and supplies |
 
 The op bench (`benches/op.tcl`) runs `portil_abbg` in `signoff run` with IIN, the code and the bias ratios from the programming table, and prints the specification's figures with the supply currents apart, the feeds over 64 x IREF, the DAC output and reference voltages and each bias sink's drain voltages. After signoff, `make voltage` checks every op run's device voltages with `benches/voltage.tcl` against the kit's limits: 1.95 V between any two of gate, drain and source of a thin device, its body within the range of Portil Architecture, section 3, and the thick devices' gate and drain ratings. The figures at the 27 points on the schematic and on the extracted island are in "Generator Operating Point" (`study/generator/report.md`).
+
+## 8 Start-Up
+
+`portil_startup` starts the IREF chain at power-up, precharges the amplifiers' bias and releases the loops' hold once IREF flows. Followers from VDD charge the DAC reference gate and the N reference gate while each reference's drain stands a threshold above its gate, and the P reference is held off until the DAC reference gate rises. While the hold is on, sixteen DAC units sink IIN from each amplifier's bias diode, so that every bias node charges at several times its final current. The enable rises once the P reference carries more than 12 / code of its programmed current, both bias diodes carry more than twice theirs, and a timer of 0.2 pF charged by one P reference unit has run (about 10 us at 16 x IREF of 8 nA). It is latched, so the end of the precharge does not drop it, and it falls whenever IREF is absent, at code 0 or with IIN missing. While it is low, `portil_hold` ties VBULKP to VDD, VBULKN to VSS and the reference arrays' drains DPREF and DNREF to VREF.
+
+The startup bench (`benches/startup.tcl`) runs `portil_abbg` in `signoff run` from every node at 0 V, with the supplies, VREF, the code and IIN ramped together over 1 us, for 200 us at every row. Each bulk's final value comes from the closed-loop operating point of the op bench at the same corner and supply. It prints `bulk_settle_us`, the later of the two bulks' times after which each stays within 1% of its largest distance from its final value, and a bulk that ends the run outside that band is reported as not settled, with the run's length as its figure. It also prints the time at which IREF reaches 99% of its final value, the enable time, each amplifier bias node's settle time, the bulks' extremes, their least difference and their margins to the body range, and the device-voltage check of every point of the transient (`device_voltage_violations`, held to 0 by the project's rows `startup_voltage_*`). The figures at the 27 points are in "Generator Operating Point", section 6.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The generator's top schematic `portil_abbg` joins the IREF chain to the two replica loops. The DAC sinks code x IIN / 16 from the P reference, which is 64 x IREF. Copies of the P reference feed DN and the N reference, whose copies sink DP and the two amplifier bias currents. Every cell is a SPICE schematic in `designs/abbg` with kit devices only, and none of the new ones is laid out yet.
+The generator's top schematic `portil_abbg` joins the IREF chain to the two replica loops. The DAC sinks code x IIN / 16 from the P reference, which is 64 x IREF. Copies of the P reference feed DN and the N reference, whose copies sink DP and the two amplifier bias currents. A start-up circuit brings the chain up from power-up and drives the loops' enable. Every cell is a SPICE schematic in `designs/abbg` with kit devices only, and none of the new ones is laid out yet.
 
 The cells of the chain are listed below.
 
@@ -12,7 +12,8 @@ The cells of the chain are listed below.
 | `portil_iref` | the P reference (four pfet_01v8_lvt units, W 2 um, L 4 um) on IOUT with a `portil_servo_n`, four units feeding DN, four feeding the N reference (four nfet_01v8 units, W 1 um, L 4 um) with a `portil_servo_p`, four N units sinking DP, and one N unit under an nfet_g5v0d10v5 cascode (W 4 um, L 1 um, gate on VDD) for each of IBP and IBN |
 | `portil_servo_n` | nfet_01v8_lvt input pair, pfet_01v8_lvt load mirror (W 1 um, L 8 um), tail of two DAC units on the DAC's gate; serves a PMOS gate |
 | `portil_servo_p` | pfet_01v8_lvt input pair and tail, nfet_01v8 load mirror (W 1 um, L 8 um); serves an NMOS gate |
-| `portil_abbg` | `portil_dac`, `portil_iref` and `portil_loops` |
+| `portil_startup` | followers into the DAC and N reference gates, an hvt pfet that holds the P reference off until the DAC conducts, an IIN detector on the DAC reference's drain, an IREF detector (half a P unit against one DAC unit), bias detectors on each amplifier's bias diode, the precharge of sixteen DAC units into each bias diode, a 0.2 pF bias timer and two latches (section 8) |
+| `portil_abbg` | `portil_dac`, `portil_iref`, `portil_startup` and `portil_loops` |
 
 Each servo drives a common gate so that the reference's drain sits at VREF, where DP and DN sit in the settled loops, and a 0.2 pF MIM capacitor from that gate to the drain sets the loop's dominant pole. The P reference is pfet_01v8_lvt, because a pfet_01v8 at 64 x IREF needs its gate 0.1 to 0.23 V below VSS at ff 27 °C 0.72 V (W/L 4/4 to 20/4 um, from a development deck that is not kept). The DAC's own reference has a servo too, because as a diode its units sat 0.1 to 0.2 V below the weights in VDS and the output read 3.5% high at tt -20 °C and 10% high at ss -20 °C through DIBL (development runs, not kept). The DAC servo's tail is IIN / 4 from four unit copies through a pfet_01v8_lvt diode, so that it holds at every code (DR40). The bias sinks' cascodes keep every thin device at VDD or less (DR32). The plan review of this chain is section 7 of the design review.
 
@@ -25,8 +26,13 @@ The runs of this report are listed below. Each was made with ngspice 45 on the c
 | X1 | extracted `portil_island`, `portil_prep` and `portil_nrep` from `make`, every other cell its schematic; the DAC servo then took its tail from the P reference, the .op was seeded with the bulks at zero bias, and ff 110 °C was programmed to 1.855 nA | `tclsh study/generator/run.tcl build/generator/x1 build/extracted/portil_island.spice build/extracted/portil_prep.spice build/extracted/portil_nrep.spice --codes` |
 | X2 | the same netlists with the cells of commit 10ebcc3 | the same, into `build/generator/x2` |
 | S | the schematic of every cell, in `signoff run signoff/abbg.toml` (CI, fresh clone of commit 10ebcc3) | `.ci/run` |
+| S4 | the schematic of every cell with the start-up circuit, and the startup bench's power-up transient at every point | `tclsh study/generator/run.tcl build/generator/s4 designs/abbg/portil_island.spice designs/abbg/portil_prep.spice designs/abbg/portil_nrep.spice --startup` |
+| X3 | extracted `portil_island`, `portil_prep` and `portil_nrep` from `make`, every other cell its schematic, with the power-up transient | the same netlists as X2, into `build/generator/x3`, with `--startup` |
+| R1 | the netlists of S4 at ff 110 °C 0.88 V, tt 110 °C 0.72 V and tt 27 °C 0.8 V, run 300 us with IIN removed at 150 us | `tclsh study/generator/run.tcl --point` on folders whose `point.tcl` sets `length 300e-6` and `removal 150e-6` |
+| C3 | the netlists of S4 at the nine points of 0.72 V, operating points at codes 0, 16 and 31 and without IIN | `tclsh study/generator/run.tcl --point` on folders whose `point.tcl` sets `codes 1` and `startup 0` |
+| H1 | `portil_hold` alone, from power-up with EN raised at 20 us (`study/generator/hold.sp`) | `tclsh study/generator/run.tcl --hold build/generator/h1` |
 
-The op bench (`benches/op.tcl`, with `benches/generator.tcl`) seeds its .op from two smaller operating points at the same corner: the loops on ideal feeds (the loops bench's deck) and the chain alone with DP and DN held at VREF (`benches/chain.sp`). Every node that they share with the generator gets a `.nodeset` from them. Without the seed the .op fell back to a pseudo-transient at 5 of 27 points of run X1 and at tt -20 °C 0.72 V on the schematic, and each time it ended in a false state, with the DAC's servo off or VBULKP forward biased. With it, every .op of runs X2 and S at the programmed code converged without the pseudo-transient. The seed sets only the start of the Newton iteration, and the answer is the generator's own.
+The op bench (`benches/op.tcl`, with `benches/generator.tcl`) seeds its .op from two smaller operating points at the same corner: the loops on ideal feeds (the loops bench's deck) and the chain alone with DP and DN held at VREF (`benches/chain.sp`). Every node that they share with the generator gets a `.nodeset` from them. Without the seed the .op fell back to a pseudo-transient at 5 of 27 points of run X1 and at tt -20 °C 0.72 V on the schematic, and each time it ended in a false state, with the DAC's servo off or VBULKP forward biased. With it, every .op of runs X2 and S at the programmed code converged without the pseudo-transient. With the start-up circuit's enable latch the seed was not enough at tt -20 °C 0.72 V, where the .op fell back to a pseudo-transient that started from the hold and ended with the bulks still held. The op bench now runs the whole generator once more with its enable held high by a source, and seeds the free .op with every node of that run. The seed sets only the start of the Newton iteration, and the answer is the generator's own: the free .op converges without stepping there (development run, not kept).
 
 ## 3 Extracted Island
 
@@ -79,7 +85,7 @@ Each of the 36 rows also stands in `signoff/pending` for its layout item, becaus
 
 ## 5 Supply Current at ff 110 °C
 
-Development runs of the op on the schematic, which are not kept, gave 4.2 uA at 0.88 V at the table's earlier 2.637 nA for ff 110 °C, against the 4 uA row. Each amplifier's currents are copies of IREF, so the generator's current follows IREF there. The table was lowered first to 1.855 nA (code 19) and then set to 2.246 nA (code 23, IIN 100 nA). At 1.855 nA VBULKP sat at 2.604 V at 0.88 V in a signoff run of an earlier tree on the schematic, 69 mV below the P reverse trip of the bulk limits (VDD + 1.793 V, "Bulk Limits of the Error Amplifiers", section 1). At 2.246 nA it sits at 2.534 V on the extracted island, 139 mV below, and the generator draws 3.69 to 3.74 uA (run X2) on the extracted island. Both values lie in the row's range of 1.35 to 42.7 nA, and the code stays above 16 (DR17).
+Development runs of the op on the schematic, which are not kept, gave 4.2 uA at 0.88 V at the table's earlier 2.637 nA for ff 110 °C, against the 4 uA row. Each amplifier's currents are copies of IREF, so the generator's current follows IREF there. The table was lowered first to 1.855 nA (code 19) and then set to 2.246 nA (code 23, IIN 100 nA). At 1.855 nA VBULKP sat at 2.604 V at 0.88 V in a signoff run of an earlier tree on the schematic, 69 mV below the P reverse trip of the bulk limits (VDD + 1.793 V, "Bulk Limits of the Error Amplifiers", section 1). At 2.246 nA it sits at 2.534 V on the extracted island, 139 mV below, and the generator draws 3.69 to 3.74 uA (run X2) on the extracted island. Both values lie in the row's range of 1.35 to 42.7 nA, and the code stays above 16 (DR17). With the start-up circuit the schematic draws 3.787 uA at 0.88 V (run S5), 51 nA more than the tree without it in a development run that is not kept: 43 nA for the start-up's IREF and bias detectors and the rest for the hold's wider level-shift inputs.
 
 ## 6 Op Bench and Loops Bench
 
@@ -111,6 +117,57 @@ Run X2 also takes each point's operating point at codes 0, 16 and 31 with the sa
 
 At code 0 the .op fell back to a pseudo-transient at 12 of the 27 points, so the code 0 figures describe where that run ended, not a state shown to be the circuit's only one. In run X1, where the DAC servo took its tail from the P reference, the same code 0 runs left the IIN pin up to 7.5 V above the gates at tt -20 °C and tt 27 °C 0.8 V, which led to the tail from the DAC's own units (DR40). The enable that falls at code 0 comes with the start-up circuit.
 
-## 8 Not Covered
+## 8 Power-Up
 
-No transient of the chain was run here. The independent review of section 7 of the design review ran power-up and step transients of its own decks and found the servos too slow for the chain's 20 us at tt 27 °C and the feeds overshooting at power-up (DR34, DR35), which come with the start-up circuit and stand in `signoff/pending`. The op bench's 40 mismatch samples ran on the schematic only, at tt 27 °C 0.8 V. The loop bench was not run with the chain's bias copies, and the DAC has no bench yet.
+The startup bench (`benches/startup.tcl`) starts `portil_abbg` from every node at 0 V, ramps the supplies, VREF, the code and IIN together over 1 us, and runs 200 us with a largest step of 20 ns. Each bulk's final value is the op bench's closed-loop operating point at the same corner and supply, and a bulk that ends the run more than 1% of its largest distance from that value is reported as not settled, with the run's length as its figure. IREF is read on the P reference, whose drain the DAC and its servo hold at VREF, and the enable time is the time after which EN stays above half of VDD.
+
+The start-up runs in this order. The followers charge the DAC's gate once IIN has lifted the reference's drain, the P reference follows once the DAC conducts, and the IIN and IREF detectors read IREF present. The precharge then sinks IIN from each bias diode until both diodes carry twice their current, the bias latch ends the precharge, and the timer lets the chain and the bias nodes recover before the enable rises and the hold lets go.
+
+The figures of run S5 (the schematic of every cell) are listed below. Settle is the specification's figure, the later of the two bulks, and its parts follow the budget of Portil Architecture, section 7.2: IREF at 99% is the chain's start-up, the enable time holds the chain and the bias precharge, the approach is each bulk's time from the enable to 90% of its way to the final value, and the tail is the rest of the later bulk's time. The slowest bias node is the last of the ten amplifier bias nodes to stay within 1% of its final value. The margins are the least distances of either bulk to the body range over the whole run, ramp included, and the last column counts device and point pairs over the limits of the device-voltage check.
+
+| Point | Settle (us) | P (us) | N (us) | IREF 99% (us) | IREF peak | Enable (us) | Slowest bias (us) | P approach (us) | N approach (us) | Tail (us) | VBULKP (V) | VBULKN (V) | Least gap (V) | Forward margin (V) | Reverse margin (V) | Over limits |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_-20_0.72 | 200.0 | 200.0 | 200.0 | 200.0 | 0.01 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.720 | -0.013 to 0.153 | 0.000 | 0.098 | 1.937 | 18991 |
+| tt_-20_0.8 | 200.0 | 200.0 | 200.0 | 200.0 | 0.01 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.800 | -0.015 to 0.159 | 0.000 | 0.090 | 1.935 | 18041 |
+| tt_-20_0.88 | 200.0 | 200.0 | 200.0 | 200.0 | 0.01 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.880 | -0.016 to 0.164 | 0.000 | 0.079 | 1.934 | 15483 |
+| tt_27_0.72 | 200.0 | 200.0 | 200.0 | 42.6 | 1.34 | 132.1 | 145.7 (an_rg) | 9.1 | 27.2 | 58.8 | 0.001 to 0.720 | -0.352 to 0.141 | 0.000 | -0.143 | 1.598 | 199140 |
+| tt_27_0.8 | 200.0 | 200.0 | 200.0 | 40.5 | 1.38 | 122.0 | 190.4 (ap_vcn) | 5.3 | 34.9 | 72.8 | 0.001 to 0.987 | -0.648 to 0.147 | 0.000 | 0.088 | 1.302 | 6075 |
+| tt_27_0.88 | 200.0 | 198.5 | 200.0 | 38.7 | 1.39 | 124.0 | 128.3 (an_rg) | 58.7 | 53.0 | 23.0 | 0.001 to 1.233 | -1.002 to 0.152 | 0.000 | 0.078 | 0.948 | 5745 |
+| tt_110_0.72 | 79.6 | 79.6 | 32.2 | 6.4 | 1.39 | 17.2 | 75.3 (ap_rg) | 10.1 | 6.7 | 52.3 | 0.000 to 1.529 | -0.656 to 0.100 | 0.000 | 0.088 | 1.141 | 305 |
+| tt_110_0.8 | 85.8 | 85.8 | 34.2 | 6.2 | 1.38 | 17.3 | 81.5 (ap_rg) | 15.8 | 8.9 | 52.7 | 0.000 to 1.889 | -0.993 to 0.107 | 0.000 | 0.081 | 0.861 | 308 |
+| tt_110_0.88 | 93.0 | 93.0 | 32.2 | 6.1 | 1.34 | 18.2 | 88.8 (ap_rg) | 21.7 | 12.1 | 53.1 | 0.000 to 2.276 | -1.416 to 0.113 | 0.000 | 0.074 | 0.534 | 427 |
+| ss_-20_0.72 | 200.0 | 200.0 | 200.0 | 200.0 | 0.00 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.720 | -0.004 to 0.160 | 0.000 | 0.099 | 1.946 | 14399 |
+| ss_-20_0.8 | 200.0 | 200.0 | 200.0 | 200.0 | 0.00 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.800 | -0.005 to 0.165 | 0.000 | 0.093 | 1.945 | 11501 |
+| ss_-20_0.88 | 200.0 | 200.0 | 200.0 | 200.0 | 0.00 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.880 | -0.006 to 0.171 | 0.000 | 0.081 | 1.944 | 6261 |
+| ss_27_0.72 | 200.0 | 200.0 | 200.0 | 200.0 | 0.20 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.720 | -0.002 to 0.149 | 0.000 | 0.098 | 1.947 | 15941 |
+| ss_27_0.8 | 200.0 | 200.0 | 200.0 | 200.0 | 0.30 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.800 | -0.002 to 0.154 | 0.000 | 0.091 | 1.948 | 15442 |
+| ss_27_0.88 | 200.0 | 200.0 | 200.0 | 200.0 | 0.42 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.880 | -0.003 to 0.159 | 0.000 | 0.081 | 1.947 | 14702 |
+| ss_110_0.72 | 74.6 | 74.6 | 31.1 | 7.9 | 1.28 | 19.8 | 55.6 (ap_rg) | 0.8 | 4.7 | 54.0 | 0.000 to 1.118 | -0.414 to 0.117 | 0.000 | 0.094 | 1.536 | 2061 |
+| ss_110_0.8 | 84.8 | 84.8 | 34.0 | 7.4 | 1.32 | 18.8 | 61.3 (ap_rg) | 5.5 | 5.7 | 60.5 | 0.000 to 1.402 | -0.694 to 0.124 | 0.000 | 0.087 | 1.256 | 2603 |
+| ss_110_0.88 | 92.7 | 92.7 | 38.2 | 7.1 | 1.35 | 18.9 | 69.7 (ap_rg) | 13.5 | 7.6 | 60.3 | 0.000 to 1.709 | -1.019 to 0.129 | 0.000 | 0.079 | 0.931 | 2660 |
+| ff_-20_0.72 | 200.0 | 200.0 | 200.0 | 200.0 | 0.50 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.720 | -0.014 to 0.147 | 0.000 | 0.095 | 1.936 | 10169 |
+| ff_-20_0.8 | 200.0 | 200.0 | 200.0 | 200.0 | 0.69 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.800 | -0.015 to 0.153 | 0.000 | 0.086 | 1.935 | 9490 |
+| ff_-20_0.88 | 200.0 | 200.0 | 200.0 | 200.0 | 0.86 | 200.0 | 200.0 (ibp) | 200.0 | 200.0 | not released | 0.001 to 0.880 | -0.016 to 0.159 | 0.000 | 0.075 | 1.934 | 8667 |
+| ff_27_0.72 | 44.4 | 37.9 | 44.4 | 7.9 | 1.33 | 30.0 | 40.5 (an_rg) | 5.4 | 9.5 | 5.0 | 0.001 to 0.720 | -0.175 to 0.131 | 0.000 | 0.033 | 1.775 | 1872 |
+| ff_27_0.8 | 66.5 | 66.5 | 33.0 | 7.5 | 1.35 | 21.1 | 29.3 (an_rg) | 1.3 | 5.7 | 44.1 | 0.001 to 1.087 | -0.411 to 0.137 | 0.000 | 0.082 | 1.539 | 2040 |
+| ff_27_0.88 | 74.3 | 74.3 | 35.0 | 7.2 | 1.37 | 18.5 | 30.8 (ap_vcn) | 5.3 | 6.4 | 50.5 | 0.001 to 1.442 | -0.801 to 0.143 | 0.000 | 0.073 | 1.149 | 2083 |
+| ff_110_0.72 | 21.1 | 21.1 | 10.4 | 2.2 | 1.39 | 5.4 | 10.6 (ap_vcn) | 3.0 | 3.1 | 12.7 | 0.000 to 1.687 | -0.470 to 0.080 | 0.000 | 0.084 | 0.983 | 42 |
+| ff_110_0.8 | 21.9 | 21.9 | 10.4 | 2.2 | 1.42 | 4.8 | 11.7 (ap_vcn) | 4.5 | 3.5 | 12.6 | 0.000 to 2.100 | -0.811 to 0.086 | 0.000 | 0.078 | 0.650 | 42 |
+| ff_110_0.88 | 23.2 | 23.2 | 12.4 | 2.1 | 1.42 | 4.7 | 13.3 (ap_vcn) | 6.1 | 4.4 | 12.5 | 0.000 to 2.536 | -1.323 to 0.094 | 0.000 | 0.072 | 0.294 | 136 |
+
+
+Four of the five rows that Portil Architecture, section 7.2 expects to reach 100 us do so at all three supplies on the schematic: ff 110 °C in 21.1 to 23.2 us, ff 27 °C in 44.4 to 74.3 us, ss 110 °C in 74.6 to 92.7 us and tt 110 °C in 79.6 to 93.0 us. At those rows the chain is up in 2.1 to 7.9 us and the enable rises at 4.7 to 30.0 us, inside the plan's 20 us for chain and bias except at ff 27 °C 0.72 and 0.8 V (30.0 and 21.1 us). The linear tail is the largest part at tt and ss 110 °C (52 to 61 us), where the P loop's step settles slowest. tt 27 °C does not settle in 200 us: IREF reaches 99% at 38.7 to 42.6 us, against 20 us, the bias timer holds the enable until 122 to 132 us (DR46, DR47), and the loops' own release takes 133 to 370 us there (loops study, run L3). That row belongs to the amplifier revision for the typical row.
+
+The four rows expected to miss (tt, ss and ff -20 °C, and ss 27 °C) do not start within 200 us: IIN of 3.3 pA to 470 pA charges the DAC reference's drain too slowly for the chain to conduct within the run, so the enable never rises and the bulks stay held. The measures named in section 7.2 for these rows are shared-drain units, a start-up that holds the drains at VREF and presets the bulks, and an IREF raised above the row's range during start-up only. The hold now ties the reference arrays' drains to VREF, but no run here reaches the release at these rows, so run S5 is no attempt at them, and `signoff/pending` says so.
+
+While the hold is on, IREF overshoots to 1.28 to 1.42 times its final value at the warm rows. At the enable it is 0.96 to 1.25 times its final value, and it moves between 0.90 and 1.25 times it in the first microseconds after (DR51, DR52), yet every warm row settles. VBULKN rises to 0.08 to 0.18 V while the supplies ramp, inside the body range, and VBULKP never falls below VBULKN (DR13). VBULKP keeps at least 33 mV from the forward edge of the body range at every point but tt 27 °C 0.72 V, where the forward limit's reference stack has not settled when the hold lets go and VBULKP falls 0.243 V past VDD for about 30 us.
+
+Every run puts some device over its limits. At the cold rows and ss 27 °C, AP's and AN's drain-window pfet XKU has its drain-body junction forward by up to 0.24 V through most of the run, while the hold is on. XKU is forward by up to 0.65 V for up to 95 us after the release at ss 110 °C and by up to 0.39 V at ff 27 °C. In the start-up logic the node between two series pfets rises 0.1 to 0.25 V above VDD for a few microseconds, and the island's P units are up to 0.13 V forward while the supplies ramp at the cold rows. At tt and ss 110 °C 0.88 V the hold's level-shift load nodes read -10 to -13 V at one instant of the release, which no rail allows. The same reading came at a largest step of 2 ns (development run, not kept), so it is not the step, and it was not resolved. A largest step of 100 ns, the first setting, made a floating logic node jump to -1.85 V in one step at ff 110 °C 0.88 V, which a run at 10 ns did not show, so the bench steps at 20 ns. Each row's figures stand in `signoff/pending` under `startup_voltage_*`.
+
+With IIN removed at 150 us (run R1), the enable falls 2.1 us later at ff 110 °C 0.88 V, 7.9 us later at tt 110 °C 0.72 V and 105 us later at tt 27 °C 0.8 V, as the DAC reference's drain decays through the units to the IIN detector's threshold.
+
+The hold study (run H1) takes `portil_hold` alone from power-up, with each bulk carrying 3 pF and a 1 nA pull away from its rail. At every point of the grid the hold keeps VBULKP within 2 uV of VDD and VBULKN within 7 uV of VSS until EN rises at 20 us, and the level shifter flips 0.07 to 0.37 us later, the slowest at ss -20 °C 0.72 V (DR25, DR49).
+
+## 9 Not Covered
+
+The start-up revision was not reviewed again after the fixes of section 8 of the design review. The startup bench ran on the schematic (run S5 and `signoff run`) and with the extracted island (run X3), not on an extracted top, which does not exist. No mismatch sample of the start-up was run, so the margins of the IIN, IREF and bias detectors under mismatch are not known. The op bench's 40 mismatch samples ran on the schematic only, at tt 27 °C 0.8 V. The loop bench was not run with the chain's bias copies, and the DAC has no bench yet.
