@@ -13,6 +13,7 @@
 #        tclsh study/generator/run.tcl --compare POINT_FOLDER
 #        tclsh study/generator/run.tcl --hold FOLDER
 #        tclsh study/generator/run.tcl --tables FOLDER
+#        tclsh study/generator/run.tcl --signoff build/signoff/abbg/spec/startup
 
 set study_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $study_root benches startup.tcl]
@@ -224,8 +225,53 @@ proc study::tables {results} {
         }
     }
     lappend lines "" "Points met: $met of [llength $results]. DC rows met: $whole of [dict size $rows]."
+    lappend lines {*}[powered $results]
 
-    # power-up transients, where they were made
+    # code runs, where they were made
+    set coded {}
+    foreach entry $results {
+        lassign $entry point figures
+        if {![dict exists $figures code_0_violations]} {
+            continue
+        }
+        set cells [list $point]
+        foreach code {0 16 31 absent} {
+            set cell [dict get $figures code_${code}_violations]
+            if {[dict exists $figures code_${code}_pseudo] && [dict get $figures code_${code}_pseudo]} {
+                append cell " (pseudo-transient)"
+            }
+            lappend cells $cell
+        }
+        foreach code {0 absent} {
+            if {[dict exists $figures code_${code}_en]} {
+                lappend cells [format "%.3f, %.3f, %.3f" [dict get $figures code_${code}_en] \
+                    [expr {[dict get $figures code_${code}_vbulkp] - [dict get $figures code_${code}_vdd]}] \
+                    [dict get $figures code_${code}_vbulkn]]
+            } else {
+                lappend cells ""
+            }
+        }
+        set listed {}
+        foreach code {0 16 31 absent} {
+            if {[dict exists $figures code_${code}_listed]} {
+                foreach item [dict get $figures code_${code}_listed] {
+                    lassign $item path model quantity value
+                    lappend listed "$code: $path $quantity [format %.3f $value]"
+                }
+            }
+        }
+        lappend cells [join $listed {; }]
+        lappend coded "| [join $cells { | }] |"
+    }
+    if {[llength $coded]} {
+        lappend lines "" "| Point | Over limits, code 0 | Code 16 | Code 31 | No IIN | EN, VBULKP - VDD, VBULKN at code 0 (V) | The same without IIN (V) | First listed |" "|---|---|---|---|---|---|---|---|" {*}$coded
+    }
+    join $lines \n
+}
+
+# Power-up table of RESULTS, the lines of the startup bench's figures
+proc study::powered {results} {
+    set lines {}
     set powered {}
     foreach entry $results {
         lassign $entry point figures
@@ -268,47 +314,44 @@ proc study::tables {results} {
         lappend lines "" "| Point | Settle (us) | P (us) | N (us) | IREF 99% (us) | IREF peak | Enable (us) | Slowest bias (us) | P approach (us) | N approach (us) | Tail (us) | VBULKP (V) | VBULKN (V) | Least gap (V) | Forward margin (V) | Reverse margin (V) | Over limits |" \
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|" {*}$powered
     }
+    return $lines
+}
 
-    # code runs, where they were made
-    set coded {}
-    foreach entry $results {
-        lassign $entry point figures
-        if {![dict exists $figures code_0_violations]} {
-            continue
-        }
-        set cells [list $point]
-        foreach code {0 16 31 absent} {
-            set cell [dict get $figures code_${code}_violations]
-            if {[dict exists $figures code_${code}_pseudo] && [dict get $figures code_${code}_pseudo]} {
-                append cell " (pseudo-transient)"
+# Figures that the startup bench printed into LOG, NAME = VALUE a line
+proc study::printed {log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$log: $name is not a number: $value"
             }
-            lappend cells $cell
+            dict set found $name $value
         }
-        foreach code {0 absent} {
-            if {[dict exists $figures code_${code}_en]} {
-                lappend cells [format "%.3f, %.3f, %.3f" [dict get $figures code_${code}_en] \
-                    [expr {[dict get $figures code_${code}_vbulkp] - [dict get $figures code_${code}_vdd]}] \
-                    [dict get $figures code_${code}_vbulkn]]
-            } else {
-                lappend cells ""
-            }
-        }
-        set listed {}
-        foreach code {0 16 31 absent} {
-            if {[dict exists $figures code_${code}_listed]} {
-                foreach item [dict get $figures code_${code}_listed] {
-                    lassign $item path model quantity value
-                    lappend listed "$code: $path $quantity [format %.3f $value]"
-                }
-            }
-        }
-        lappend cells [join $listed {; }]
-        lappend coded "| [join $cells { | }] |"
     }
-    if {[llength $coded]} {
-        lappend lines "" "| Point | Over limits, code 0 | Code 16 | Code 31 | No IIN | EN, VBULKP - VDD, VBULKN at code 0 (V) | The same without IIN (V) | First listed |" "|---|---|---|---|---|---|---|---|" {*}$coded
+    foreach name {bulk_settle_us vbulkp_settle_us vbulkn_settle_us enable_us vbulkp_approach_us vbulkn_approach_us} {
+        if {![dict exists $found $name]} {
+            error "$log: no $name"
+        }
     }
-    join $lines \n
+    return $found
+}
+
+# Startup bench figures of a signoff run: FOLDER holds a folder for each
+# corner, named PROCESS_temp_T_vdd_V, with the bench's printed command.log
+proc study::signoff {folder} {
+    set results {}
+    foreach process $loops::processes {
+        foreach temperature $loops::grid {
+            foreach supply $loops::supplies {
+                set log [file join $folder ${process}_temp_${temperature}_vdd_$supply command.log]
+                lappend results [list ${process}_${temperature}_$supply [dict create startup [printed $log]]]
+            }
+        }
+    }
+    join [powered $results] \n
 }
 
 # =============================================================================
@@ -376,6 +419,14 @@ proc study::main {arguments} {
             puts stderr "[lindex $arguments 1]: $message"
             return 1
         }
+        return 0
+    }
+    if {[lindex $arguments 0] eq "--signoff"} {
+        if {[catch {signoff [lindex $arguments 1]} found]} {
+            puts stderr $found
+            return 1
+        }
+        puts $found
         return 0
     }
     if {[lindex $arguments 0] eq "--compare"} {
