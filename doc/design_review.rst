@@ -35,7 +35,7 @@ The findings of the first review are listed below, most serious first. The last 
      - The settling budget does not close. Chain start-up, slew and linear settling add to 132 us, and the replica gmb/gds spreads 7 times across the window.
      - critical
      - k = 64, a 70 us design target split into start-up, slew and five time constants, amplifier gm that tracks the replica.
-     - loops study, section 5: 10% feed steps at all 27 points and releases from the hold at 0.8 V on the schematic (run L1). The startup bench (``benches/startup.tcl``) runs in ``signoff run`` at all 27 points on the schematic of ``portil_abbg``, rows ``settle_*``: the four warm rows settle within 100 us (21 to 93 us, run S5), tt 27 °C and the four cold rows do not; on the extracted top it comes with the top layout.
+     - loops study, section 5: 10% feed steps at all 27 points and releases from the hold at 0.8 V on the schematic (run L1). The startup bench (``benches/startup.tcl``) runs in ``signoff run`` at all 27 points on the schematic of ``portil_abbg``, rows ``settle_*``: the four warm rows settle within 100 us (21 to 93 us, run S5; 19 to 93 us in ``signoff run`` S7 on signoff's corners, with the table's ss 110 °C line at code 31 after run S6 gave 106.0 us there at code 23), tt 27 °C and the four cold rows do not; on the extracted top it comes with the top layout.
    * - DR4
      - The DAC reference node, charged by IIN alone through every unit gate, takes 37 to 270 us to settle. Until the sinks conduct, a biased amplifier drives its bulk toward the wrong rail.
      - critical
@@ -195,7 +195,7 @@ The loops moved to form b of the settle study (a matched off array on each ampli
      - At code 0, or with IIN absent and EN high, every amplifier bias is zero, so nothing sets either bulk.
      - major
      - Holds. The enable must fall whenever IREF is absent, which belongs to the start-up circuit.
-     - The start-up circuit's enable falls whenever IREF is absent: its IREF detector reads code 0 and its IIN detector a missing IIN (section 8, DR48). Generator study, run C3: at code 0 and without IIN the operating point holds both bulks at zero bias at the 27 points; run R1: with IIN removed at 150 us the enable falls 2.1 us (ff 110 °C 0.88 V), 7.9 us (tt 110 °C 0.72 V) and 105 us (tt 27 °C 0.8 V) later, as the DAC reference's drain decays through the units.
+     - The start-up circuit's enable falls whenever IREF is absent: its IREF detector reads code 0 and its IIN detector a missing IIN (section 8, DR48). Generator study, run C3: at code 0 and without IIN the enable is low at all 27 points on the schematic, with VBULKP within 4 mV of VDD and VBULKN within 24 mV of VSS (section 7); run R1: with IIN removed at 150 us the enable falls 2.1 us (ff 110 °C 0.88 V), 7.9 us (tt 110 °C 0.72 V) and 105 us (tt 27 °C 0.8 V) later, as the DAC reference's drain decays through the units.
    * - DR24
      - At the -20 °C rows the default abstol of 1 pA and the gmin of 1e-15 S (about 0.8 fA a P off unit) are near the reference pseudo-resistors' 1.6 and 3.2 x IREF, so the simulated DPREF and DNREF offsets carry a tolerance term.
      - major
@@ -315,7 +315,7 @@ The IREF chain departs from the plan in two ways (Portil Architecture, sections 
 8 Review of the Start-Up
 ========================
 
-The start-up circuit (``portil_startup``, Portil Architecture, section 4.6) brings the IREF chain up from power-up, precharges the amplifiers' bias diodes while the hold is on, and drives the loops' enable. Followers from VDD charge the DAC and N reference gates while each reference's drain stands a threshold above its gate, and the P reference is held off until the DAC's gate rises. The enable is latched and falls whenever IREF is absent. The first version was reviewed by one independent review, which was given the requirements, the plan and a description of the circuit, built its own ngspice decks at schematic level and read none of the project's netlists. Its findings are DR46 to DR53. The circuit was then revised as the table says, and the revision was run here with the startup bench (``benches/startup.tcl``) in the generator study ("Generator Operating Point", runs S5, C3, R1 and X3) and the hold study (run H1). The revision itself was not reviewed again.
+The start-up circuit (``portil_startup``, Portil Architecture, section 4.6) brings the IREF chain up from power-up, precharges the amplifiers' bias diodes while the hold is on, and drives the loops' enable. Followers from VDD charge the DAC and N reference gates while each reference's drain stands a threshold above its gate, and the P reference is held off until the DAC's gate rises. The enable is latched and falls whenever IREF is absent. The first version was reviewed by one independent review, which was given the requirements, the plan and a description of the circuit, built its own ngspice decks at schematic level and read none of the project's netlists. Its findings are DR46 to DR53. The circuit was then revised as the table says, and the revision was run here with the startup bench (``benches/startup.tcl``) in the generator study ("Generator Operating Point", runs S5, S6, S7, C3, R1 and X3) and the hold study (run H1). The revision itself was not reviewed again.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +350,7 @@ The start-up circuit (``portil_startup``, Portil Architecture, section 4.6) brin
      - At code 0 with IIN present the precharge keeps the bias detectors low, so the timer is not cleared and charges up, and at the next code step the enable rises 0.1 us after the IREF detector, with IREF at 0.90 of its final value.
      - major
      - Fixed. The timer is cleared by the bias latch, which the IREF detectors reset.
-     - code runs of run C3 (code 0 with EN low at every point).
+     - code runs of run C3: EN low at code 0 at every point, as operating points; no transient through a code step was run, so the timer's clearing at the step is not shown by a run.
    * - DR51
      - At the warm rows the enable rises while IREF is 1.12 to 1.48 times its final value, because the timer is shorter than the servos' recovery from the followers' overshoot.
      - major

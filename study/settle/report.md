@@ -32,7 +32,7 @@ The rows at -20 and 27 °C are bound by settling, whose drain pole and zero rise
 | ff 27 | 22 nA | 26 | 558.6 | 63.7 to 621 | 8.77 | 1.11 | 149.9 |
 | ff 110 | 100 nA | 27 | 2637 | 1350 to 42700 | 1.95 | 16.2 | 700.1 |
 
-The largest VDD term is 0.70 uA at ff 110 °C, which leaves 3.3 uA of the 4 uA row for the amplifiers, the IREF copies and the references' drain holds. The table reader (`designs/abbg/programming.tcl`) checks every line against the corners and temperatures of the specification and fails on a missing or second line, a garbled field, a code outside 1 to 31, a code below 16 on a 110 °C line, an IREF that code and IIN do not give, and an IREF outside its own range. Its 25 tests are in the project's test suite.
+The generator study later set ff 110 °C to code 23 (2.246 nA, its section 5) and ss 110 °C to code 31 at the same IIN (666 pA, VDD term 170.5 nA), the latter because the startup bench's settle row at ss 110 °C 0.88 V took 106.0 us at 494 pA on signoff's corner ("Generator Operating Point", section 8); the figures of this report were made with the table above. The largest VDD term is 0.70 uA at ff 110 °C, which leaves 3.3 uA of the 4 uA row for the amplifiers, the IREF copies and the references' drain holds. The table reader (`designs/abbg/programming.tcl`) checks every line against the corners and temperatures of the specification and fails on a missing or second line, a garbled field, a code outside 1 to 31, a code below 16 on a 110 °C line, an IREF that code and IIN do not give, and an IREF outside its own range. Its 25 tests are in the project's test suite.
 
 ## 3 Runs
 
