@@ -44,6 +44,11 @@ test generator-study-printed-garbled {a figure that is no number fails} -body {
         [string match {*bulk_settle_us is not a number: 78.66us} $message]
 } -result {1 1}
 
+test generator-study-printed-nan {a figure that ngspice printed as nan fails} -body {
+    list [catch {study::printed [file join $generator_study_cases nan.txt]} message] \
+        [string match {*vbulkp_settle_us is not a number: nan} $message]
+} -result {1 1}
+
 test generator-study-printed-short {a log without the settle figure fails} -body {
     list [catch {study::printed [file join $generator_study_cases short.txt]} message] \
         [string match {*no bulk_settle_us} $message]

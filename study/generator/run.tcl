@@ -325,7 +325,7 @@ proc study::printed {log} {
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![settling::number $value]} {
                 error "$log: $name is not a number: $value"
             }
             dict set found $name $value

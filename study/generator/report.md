@@ -267,7 +267,7 @@ In `signoff run` the ss corner takes the kit's high resistor and capacitor model
 | ff_110_0.8 | 19.2 | 19.2 | 8.7 | 2.1 | 1.43 | 4.7 | 10.8 (ap_vcn) | 3.8 | 3.2 | 10.8 | 0.000 to 2.103 | -0.846 to 0.086 | 0.000 | 0.078 | 0.647 | 42 |
 | ff_110_0.88 | 20.4 | 20.4 | 9.4 | 2.1 | 1.44 | 4.5 | 12.2 (ap_vcn) | 5.2 | 4.0 | 10.7 | 0.000 to 2.535 | -1.325 to 0.093 | 0.000 | 0.072 | 0.295 | 138 |
 
-In run S7 the five rows that Portil Architecture, section 7.2 expects to reach settle at all three supplies: ff 110 °C in 18.6 to 20.4 us, ff 27 °C in 41.5 to 66.3 us, ss 110 °C in 62.9 to 78.7 us and tt 110 °C in 79.6 to 93.0 us, the tt rows as in run S5 because the tt corner is the same. tt 27 °C and the four cold and ss 27 °C rows are not settled at 200 us, as in run S5. At ss 110 °C code 31 keeps the DC rows (inv_1 output -0.12 to -0.09 mV, inv_1 current -1.18 to -0.39%, supply 0.94 to 0.95 uA) and the loop bench's least phase margin is 89.7 degrees there (run S7). The extracted island was not run at code 31, so run X3's 100.4 us at ss 110 °C 0.88 V stands for the earlier line only. At ss 110 °C 0.72 V the device-voltage check counts 8979 pairs, 7738 of them XKU in AP forward by up to 0.65 V after the release, against 2061 to 2660 at code 23.
+In run S7 four of the five rows that Portil Architecture, section 7.2 expects to reach settle at all three supplies: ff 110 °C in 18.6 to 20.4 us, ff 27 °C in 41.5 to 66.3 us, ss 110 °C in 62.9 to 78.7 us and tt 110 °C in 79.6 to 93.0 us, the tt rows as in run S5 because the tt corner is the same. tt 27 °C and the four cold and ss 27 °C rows are not settled at 200 us, as in run S5. At ss 110 °C code 31 keeps the DC rows (inv_1 output -0.12 to -0.09 mV, inv_1 current -1.18 to -0.39%, supply 0.94 to 0.95 uA) and the loop bench's least phase margin is 89.7 degrees there (run S7). The extracted island was not run at code 31, so run X3's 100.4 us at ss 110 °C 0.88 V stands for the earlier line only. At ss 110 °C 0.72 V the device-voltage check counts 8979 pairs, 7738 of them XKU in AP forward by up to 0.65 V after the release, against 2061 to 2660 at code 23.
 
 With IIN removed at 150 us (run R1), the enable falls 2.1 us later at ff 110 °C 0.88 V, 7.9 us later at tt 110 °C 0.72 V and 105 us later at tt 27 °C 0.8 V, as the DAC reference's drain decays through the units to the IIN detector's threshold.
 
