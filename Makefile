@@ -67,7 +67,7 @@ OPRUNS = build/signoff/abbg/spec/op
 voltage:
 	@test -d $(OPRUNS) || { echo "voltage: no op runs in $(OPRUNS)"; exit 1; }
 	@count=0; for run in $(OPRUNS)/*/; do \
-	    tclsh benches/voltage.tcl --deck $$run/op.sp --netlist $$run/cells.spice $$run/op.raw > $$run/voltage.txt 2>&1 \
+	    tclsh checks/voltage.tcl --deck $$run/op.sp --netlist $$run/cells.spice $$run/op.raw > $$run/voltage.txt 2>&1 \
 	        || { cat $$run/voltage.txt; echo "voltage: $$run failed"; exit 1; }; \
 	    count=$$((count + 1)); \
 	done; \

@@ -11,7 +11,7 @@ namespace eval generator {
 }
 
 source [file join $generator::here replica.tcl]
-source [file join $generator::here voltage.tcl]
+source [file join [file dirname $generator::here] checks voltage.tcl]
 
 # =============================================================================
 # Inputs

@@ -40,7 +40,6 @@ xabbg vbulkp vbulkn vdd vss vddbb vssbb vref iin d0 d1 d2 d3 d4 sp0 sp1 sn0 sn1
 * Without it the .op falls back to a pseudo-transient at some cold points
 * and ends in a false state, with the DAC's servo off, a bulk forward
 * biased or the bulks still held.
-.option itl1=500
 .include "@SEED@"
 @FORCE@
 

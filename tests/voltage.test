@@ -6,8 +6,8 @@ namespace import -force tcltest::*
 
 set voltage_root  [file dirname [file dirname [file normalize [info script]]]]
 set voltage_cases [file join $voltage_root tests cases voltage]
-set voltage_bench [file join $voltage_root benches voltage.tcl]
-source $voltage_bench
+set voltage_check [file join $voltage_root checks voltage.tcl]
+source $voltage_check
 
 # =============================================================================
 # Helpers
@@ -38,11 +38,21 @@ proc voltage_worst {result class} {
     }
 }
 
+# Worst margin of CLASS as {path quantity value margin instant}
+proc voltage_margin {found class} {
+    dict with found $class {
+        if {$instant ne "op"} {
+            set instant [format %.6g $instant]
+        }
+        list $path $quantity [format %.6g $value] [format %.6g $margin] $instant
+    }
+}
+
 # Runs the check as a script and returns {status stdout stderr}.
 proc voltage_run {args} {
     set errors [file join [tcltest::configure -tmpdir] voltage_stderr.txt]
     set status 0
-    if {[catch {exec [auto_execok tclsh] $::voltage_bench {*}$args 2> $errors} output options]} {
+    if {[catch {exec [auto_execok tclsh] $::voltage_check {*}$args 2> $errors} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return -options $options $output
@@ -285,6 +295,84 @@ test voltage-empty {a netlist without transistors fails} -body {
 } -result {1 {voltage::check: no devices to check}}
 
 # =============================================================================
+# Instants and margins
+# =============================================================================
+
+test voltage-instants-transient {a transient's instants are its times} -body {
+    voltage::read_raw [voltage_case once.raw] instants
+    set instants
+} -result {0.000000000000000e+00 2.500000000000000e-06 4.000000000000000e-06 7.500000000000000e-06}
+
+test voltage-instants-op {an operating point's one instant is op} -body {
+    voltage::read_raw [voltage_case ff110.raw] instants
+    set instants
+} -result op
+
+# d rises to 1.951 V at 2.5 us only, and the diode unit sees it as VGS and VDS.
+test voltage-margins-once {a limit passed at one instant only is reported with it} -body {
+    set found [voltage::margins [voltage::devices $voltage_replica] [list [voltage_case once.raw]]]
+    list [voltage_margin $found thin_terminal] [voltage_margin $found thin_body] \
+        [string match *once.raw [dict get $found thin_terminal raw]] [dict exists $found thick_gate]
+} -result {{xrep.xu1 vgs 1.951 -0.001 2.5e-06} {xrep.xu1 vbs -1.85 0.1 0} 1 0}
+
+test voltage-margins-once-violation {the one violating instant is the only point reported} -body {
+    set vectors [voltage::read_raw [voltage_case once.raw] instants]
+    lmap violation [dict get [voltage::check [voltage::devices $voltage_replica] $vectors] violations] {
+        lassign $violation path model quantity value limit point
+        list $path $quantity [format %.6g $value] [format %.6g [lindex $instants $point]]
+    }
+} -result {{xrep.xu1 vgs 1.951 2.5e-06} {xrep.xu1 vds 1.951 2.5e-06}}
+
+test voltage-margins-inside {on the limit at that instant passes with no margin} -body {
+    set devices [voltage::devices $voltage_replica]
+    set vectors [voltage::read_raw [voltage_case inside.raw]]
+    set found [voltage::margins $devices [list [voltage_case inside.raw]]]
+    list [dict get [voltage::check $devices $vectors] violations] [voltage_margin $found thin_terminal]
+} -result {{} {xrep.xu1 vgs 1.95 0 2.5e-06}}
+
+test voltage-margins-instants {the worst of two instants in either order} -body {
+    lmap name {late.raw early.raw} {
+        voltage_margin [voltage::margins [voltage::devices $voltage_replica] [list [voltage_case $name]]] thin_terminal
+    }
+} -result {{xrep.xu1 vgs 1.8 0.15 7.5e-06} {xrep.xu1 vgs 1.8 0.15 2.5e-06}}
+
+test voltage-margins-raws {the worst of two raw files in either order names its file} -body {
+    set devices [voltage::devices $voltage_replica]
+    lmap names {{ff110.raw late.raw} {late.raw ff110.raw}} {
+        set found [voltage::margins $devices [lmap name $names {voltage_case $name}]]
+        list [voltage_margin $found thin_terminal] [file tail [dict get $found thin_terminal raw]]
+    }
+} -result {{{xrep.xu1 vgs 1.8 0.15 7.5e-06} late.raw} {{xrep.xu1 vgs 1.8 0.15 7.5e-06} late.raw}}
+
+test voltage-margins-op {an operating point's worst is at op} -body {
+    voltage_margin [voltage::margins [voltage::devices $voltage_replica] [list [voltage_case ff110.raw]]] thin_body
+} -result {xrep.xu1 vbs -1.85 0.1 op}
+
+test voltage-margins-missing {a raw file that is not there fails} -body {
+    voltage_error {voltage::margins [voltage::devices $voltage_replica] [list [voltage_case once.raw] [voltage_case absent.raw]]}
+} -match glob -result {1 {voltage::read_raw: no raw file *absent.raw"}}
+
+test voltage-margins-none {no raw file fails} -body {
+    voltage_error {voltage::margins [voltage::devices $voltage_replica] {}}
+} -result {1 {voltage::margins: no raw file}}
+
+test voltage-margins-truncated {a transient cut short fails} -body {
+    voltage_error {voltage::margins [voltage::devices $voltage_replica] [list [voltage_case cut.raw]]}
+} -match glob -result {1 {voltage::read_raw: *cut.raw has 13 fields of values, expected 20 for 4 points of 4 variables}}
+
+test voltage-margins-garbled {a transient with a value that is no number fails} -body {
+    voltage_error {voltage::margins [voltage::devices $voltage_replica] [list [voltage_case garbled.raw]]}
+} -match glob -result {1 {voltage::read_raw: *garbled.raw point 2 has "1.2000000000000Oe+00" for d, not a number}}
+
+test voltage-margins-untimed {a transient without a time vector fails} -body {
+    voltage_error {voltage::margins [voltage::devices $voltage_replica] [list [voltage_case untimed.raw]]}
+} -match glob -result {1 {voltage::read_raw: *untimed.raw is a transient without a time vector}}
+
+test voltage-margins-backward {a transient whose time runs back fails} -body {
+    voltage_error {voltage::margins [voltage::devices $voltage_replica] [list [voltage_case backward.raw]]}
+} -match glob -result {1 {voltage::read_raw: *backward.raw point 2 has time 2.000000000000000e-06, before 2.500000000000000e-06 of the point ahead of it}}
+
+# =============================================================================
 # Command line
 # =============================================================================
 
@@ -309,4 +397,32 @@ test voltage-main-garbled {a garbled raw exits 1 without a count} -body {
 test voltage-main-input {a run without a raw file exits 1} -body {
     lassign [voltage_run --deck [voltage_case replica.sp] --netlist [voltage_case cells.spice]] status output errors
     list $status $output $errors
-} -result {1 {} {voltage check: a deck, a netlist and a raw file are needed, usage: tclsh voltage.tcl --deck DECK --netlist NETLIST RAW ...}}
+} -result {1 {} {voltage check: a deck, a netlist and a raw file are needed, usage: tclsh voltage.tcl [--margins] --deck DECK --netlist NETLIST RAW ...}}
+
+test voltage-main-margins {margins print each class's worst with its instant, and the one-instant violation exits 1} -body {
+    lassign [voltage_run --margins --deck [voltage_case replica.sp] --netlist [voltage_case cells.spice] \
+        [voltage_case ff110.raw] [voltage_case once.raw]] status output errors
+    set lines [lmap line [split $output \n] {
+        if {![string match margin* $line]} continue
+        lmap field [regexp -all -inline {\S+} $line] {file tail $field}
+    }]
+    list $status [lindex [split $output \n] end] $lines $errors
+} -result {1 {device_voltage_violations = 2} {{margin thin_terminal xrep.xu1 vgs 1.951 limit 1.95 margin -0.001 at 2.5e-06 once.raw} {margin thin_body xrep.xu1 vbs -1.85 limit -1.95 margin 0.1 at op ff110.raw} {margin thick_gate no device} {margin thick_drain no device}} {}}
+
+test voltage-main-margins-inside {margins on the limit exit 0} -body {
+    lassign [voltage_run --margins --deck [voltage_case replica.sp] --netlist [voltage_case cells.spice] \
+        [voltage_case inside.raw]] status output errors
+    list $status [lindex [split $output \n] end] [regexp -all -line {^margin +thin_terminal +xrep.xu1 +vgs +1.95 .* margin +0 +at 2.5e-06 } $output]
+} -result {0 {device_voltage_violations = 0} 1}
+
+test voltage-main-margins-untimed {margins on a transient without time exit 1 without a count} -body {
+    lassign [voltage_run --margins --deck [voltage_case replica.sp] --netlist [voltage_case cells.spice] \
+        [voltage_case once.raw] [voltage_case untimed.raw]] status output errors
+    list $status $output [string match {voltage check: voltage::read_raw: *untimed.raw is a transient without a time vector} $errors]
+} -result {1 {} 1}
+
+test voltage-main-margins-missing {margins on a missing raw exit 1 without a count} -body {
+    lassign [voltage_run --margins --deck [voltage_case replica.sp] --netlist [voltage_case cells.spice] \
+        [voltage_case absent.raw]] status output errors
+    list $status $output [string match {voltage check: voltage::read_raw: no raw file *absent.raw"} $errors]
+} -result {1 {} 1}

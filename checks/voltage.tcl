@@ -263,9 +263,14 @@ proc voltage::devices {files} {
 # =============================================================================
 
 # Node voltages of the ngspice ASCII raw file at PATH, as a dict of names
-# and lists of values, one a point
-proc voltage::read_raw {path} {
+# and lists of values, one a point. INSTANTS names a variable that takes
+# the instant of each point: its time in a transient, op at an operating
+# point.
+proc voltage::read_raw {path {instantsName ""}} {
     variable number
+    if {$instantsName ne ""} {
+        upvar 1 $instantsName instants
+    }
     if {![file isfile $path]} {
         error "voltage::read_raw: no raw file \"$path\""
     }
@@ -296,6 +301,7 @@ proc voltage::read_raw {path} {
                 error "voltage::read_raw: $path has no $key line"
             }
         }
+        set plot [dict get $header Plotname]
         set flags [dict get $header Flags]
         if {"complex" in $flags || "real" ni $flags} {
             error "voltage::read_raw: $path has flags \"$flags\", expected a real plot"
@@ -311,6 +317,7 @@ proc voltage::read_raw {path} {
         # variables
         set names {}
         set keep {}
+        set types {}
         for {set index 0} {$index < $count} {incr index} {
             set line [expr {[gets $channel line] < 0 ? "" : [string map {\r ""} $line]}]
             incr line_number
@@ -327,6 +334,11 @@ proc voltage::read_raw {path} {
             }
             lappend names $name
             lappend keep $voltage
+            lappend types $type
+        }
+        set transient [string match -nocase transient* $plot]
+        if {$transient && ([lindex $names 0] ne "time" || [lindex $types 0] ne "time")} {
+            error "voltage::read_raw: $path is a transient without a time vector"
         }
         set line [expr {[gets $channel line] < 0 ? "" : [string trim [string map {\r ""} $line]]}]
         incr line_number
@@ -362,7 +374,7 @@ proc voltage::read_raw {path} {
                 if {![regexp $number $field]} {
                     error "voltage::read_raw: $path point $point has \"$field\" for [lindex $names $variable], not a number"
                 }
-                if {[lindex $keep $variable]} {
+                if {[lindex $keep $variable] || ($transient && $variable == 0)} {
                     lset columns $variable end+1 $field
                 }
                 incr variable
@@ -387,6 +399,25 @@ proc voltage::read_raw {path} {
     }
     if {![dict size $vectors]} {
         error "voltage::read_raw: $path holds no node voltage"
+    }
+
+    # instants
+    if {$instantsName ne ""} {
+        if {$transient} {
+            set instants [lindex $columns 0]
+            set point 0
+            foreach time $instants {
+                if {$point && $time < $previous} {
+                    error "voltage::read_raw: $path point $point has time $time, before $previous of the point ahead of it"
+                }
+                set previous $time
+                incr point
+            }
+        } elseif {[string match -nocase "operating point" $plot]} {
+            set instants [lrepeat $points op]
+        } else {
+            error "voltage::read_raw: $path is a plot of \"$plot\", whose points have no instants"
+        }
     }
     return $vectors
 }
@@ -519,17 +550,65 @@ proc voltage::check {devices vectors} {
     return $worst
 }
 
+# Worst margin of each class over RUNS, each {raw result instants} with
+# RESULT from check and the instants of the raw's points, as a dict of the
+# classes met and {margin path model quantity value limit raw instant}
+proc voltage::worst {runs} {
+    variable classes
+    set found [dict create]
+    foreach run $runs {
+        lassign $run raw result instants
+        foreach class $classes {
+            if {![dict exists $result $class]} {
+                continue
+            }
+            set entry [dict get $result $class]
+            set point [dict get $entry point]
+            if {$point >= [llength $instants]} {
+                error "voltage::worst: $raw has no instant for point $point"
+            }
+            if {![dict exists $found $class] || [dict get $entry margin] < [dict get $found $class margin]} {
+                dict set found $class [dict create \
+                    margin   [dict get $entry margin] \
+                    path     [dict get $entry path] \
+                    model    [dict get $entry model] \
+                    quantity [dict get $entry quantity] \
+                    value    [dict get $entry value] \
+                    limit    [dict get $entry limit] \
+                    raw      $raw \
+                    instant  [lindex $instants $point]]
+            }
+        }
+    }
+    return $found
+}
+
+# Worst margin of each class for DEVICES over every point of the raw files
+# RAWS, as worst gives it
+proc voltage::margins {devices raws} {
+    if {![llength $raws]} {
+        error "voltage::margins: no raw file"
+    }
+    set runs {}
+    foreach raw $raws {
+        set vectors [read_raw $raw instants]
+        lappend runs [list $raw [check $devices $vectors] $instants]
+    }
+    worst $runs
+}
+
 # =============================================================================
 # Command line
 # =============================================================================
 
 proc voltage::main {arguments} {
     variable classes
-    set usage "usage: tclsh voltage.tcl --deck DECK --netlist NETLIST RAW ..."
+    set usage "usage: tclsh voltage.tcl \[--margins\] --deck DECK --netlist NETLIST RAW ..."
     try {
         set deck ""
         set netlists {}
         set raws {}
+        set margins 0
         while {[llength $arguments]} {
             set arguments [lassign $arguments argument]
             switch -- $argument {
@@ -543,6 +622,9 @@ proc voltage::main {arguments} {
                     } else {
                         lappend netlists $value
                     }
+                }
+                --margins {
+                    set margins 1
                 }
                 default {
                     if {[string match -* $argument]} {
@@ -559,9 +641,17 @@ proc voltage::main {arguments} {
         # every run checked before anything is printed
         set netlist [netlist [list $deck {*}$netlists] [list $deck]]
         set results {}
+        set runs {}
         foreach raw $raws {
-            lappend results $raw [check [dict get $netlist devices] [read_raw $raw]]
+            if {$margins} {
+                set result [check [dict get $netlist devices] [read_raw $raw instants]]
+                lappend runs [list $raw $result $instants]
+            } else {
+                set result [check [dict get $netlist devices] [read_raw $raw]]
+            }
+            lappend results $raw $result
         }
+        set found [worst $runs]
     } on error message {
         puts stderr "voltage check: $message"
         return 1
@@ -587,6 +677,21 @@ proc voltage::main {arguments} {
             puts [format "violation    %-32s %-30s %-4s %10.6g  limit %5s  point %d  %s" \
                 $path $model $quantity $value $limit $point $raw]
             incr total
+        }
+    }
+    if {$margins} {
+        foreach class $classes {
+            if {![dict exists $found $class]} {
+                puts [format "margin       %-14s no device" $class]
+                continue
+            }
+            dict with found $class {
+                if {$instant ne "op"} {
+                    set instant [format %.9g $instant]
+                }
+                puts [format "margin       %-14s %-32s %-4s %10.6g  limit %5s  margin %10.6g  at %-12s %s" \
+                    $class $path $quantity $value $limit $margin $instant $raw]
+            }
         }
     }
     puts "device_voltage_violations = $total"

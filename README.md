@@ -37,9 +37,9 @@ The repository is laid out as follows.
 | Path            | Contents |
 |-----------------|----------|
 | `portil/`       | the Tcl package, with `leaf/` for the hand-drawn cells |
-| `checks/`       | the project's own layout checks (`centroid.tcl`) |
+| `checks/`       | the project's own layout and device-voltage checks (`centroid.tcl`, `voltage.tcl`) |
 | `designs/abbg/` | build scripts and schematics of the generator's cells, and the IREF programming table |
-| `benches/`      | the benches that signoff runs (op, startup, loops, loop), the code they run (ngspice decks and tables, settle and loop-gain figures) and the device-voltage check |
+| `benches/`      | the benches that signoff runs (op, startup, loops, loop), the code they run (ngspice decks and tables, settle and loop-gain figures) |
 | `signoff/`      | `abbg.toml`, the locked limits and the pending list |
 | `tests/`        | tcltest suite and `misses`, the list of failing cases kept in it |
 | `study/`        | studies with their decks and short reports; they call the benches' code, never the reverse |
@@ -111,7 +111,7 @@ The pins of `portil_abbg` are listed below.
 | SP0, SP1, SN0, SN1 | input | VDD logic; bias ratio of AP and AN, 1 + S0 + 2 x S1 tail units |
 | A1, Y1, VPWR1, A4, Y4, VPWR4 | load cells | inv_1 and inv_4 inputs, outputs and supplies |
 
-The op bench (`benches/op.tcl`) runs `portil_abbg` in `signoff run` with IIN, the code and the bias ratios from the programming table, and prints the specification's figures with the supply currents apart, the feeds over 64 x IREF, the DAC output and reference voltages and each bias sink's drain voltages. After signoff, `make voltage` checks every op run's device voltages with `benches/voltage.tcl` against the kit's limits: 1.95 V between any two of gate, drain and source of a thin device, its body within the range of Portil Architecture, section 3, and the thick devices' gate and drain ratings. The figures at the 27 points on the schematic and on the extracted island are in "Generator Operating Point" (`study/generator/report.md`).
+The op bench (`benches/op.tcl`) runs `portil_abbg` in `signoff run` with IIN, the code and the bias ratios from the programming table, and prints the specification's figures with the supply currents apart, the feeds over 64 x IREF, the DAC output and reference voltages and each bias sink's drain voltages. After signoff, `make voltage` checks every op run's device voltages with `checks/voltage.tcl` against the kit's limits: 1.95 V between any two of gate, drain and source of a thin device, its body within the range of Portil Architecture, section 3, and the thick devices' gate and drain ratings. With `--margins` the check also prints, for each device kind (thin terminal, thin body, thick gate, thick drain), the least margin to its limit over every device and point of the raw files given, with the raw file and the instant, which is the time of a transient's point or `op` for an operating point. A margin is the limit less the value, negative when over. The check reads transient waveforms as well as operating points. A raw file that is missing, cut short or holds a value that is no number fails with an error, and so does a transient without a time vector or with its time running back. The figures at the 27 points on the schematic and on the extracted island are in "Generator Operating Point" (`study/generator/report.md`).
 
 ## 8 Start-Up
 

@@ -34,7 +34,7 @@ The runs of this report are listed below. Each was made with ngspice 45 on the c
 | S7 | the same with the ss 110 °C line at code 31, the tree of this report | `signoff run signoff/abbg.toml`, then `tclsh study/generator/run.tcl --signoff build/signoff/abbg/spec/startup` for the table of section 8 |
 | H1 | `portil_hold` alone, from power-up with EN raised at 20 us (`study/generator/hold.sp`) | `tclsh study/generator/run.tcl --hold build/generator/h1` |
 
-The op bench (`benches/op.tcl`, with `benches/generator.tcl`) seeds its .op from two smaller operating points at the same corner: the loops on ideal feeds (the loops bench's deck) and the chain alone with DP and DN held at VREF (`benches/chain.sp`). Every node that they share with the generator gets a `.nodeset` from them. Without the seed the .op fell back to a pseudo-transient at 5 of 27 points of run X1 and at tt -20 °C 0.72 V on the schematic, and each time it ended in a false state, with the DAC's servo off or VBULKP forward biased. With it, every .op of runs X2 and S at the programmed code converged without the pseudo-transient. With the start-up circuit's enable latch the seed was not enough at tt -20 °C 0.72 V, where the .op fell back to a pseudo-transient that started from the hold and ended with the bulks still held. The op bench now runs the whole generator once more with its enable held high by a source, and seeds the free .op with every node of that run. The seed sets only the start of the Newton iteration, and the answer is the generator's own: the free .op converges without stepping there (development run, not kept).
+The op bench (`benches/op.tcl`, with `benches/generator.tcl`) seeds its .op from two smaller operating points at the same corner: the loops on ideal feeds (the loops bench's deck) and the chain alone with DP and DN held at VREF (`benches/chain.sp`). Every node that they share with the generator gets a `.nodeset` from them. Without the seed the .op fell back to a pseudo-transient at 5 of 27 points of run X1 and at tt -20 °C 0.72 V on the schematic, and each time it ended in a false state, with the DAC's servo off or VBULKP forward biased. With it, every .op of runs X2 and S at the programmed code converged without the pseudo-transient. With the start-up circuit's enable latch the seed was not enough at tt -20 °C 0.72 V, where the .op fell back to a pseudo-transient that started from the hold and ended with the bulks still held. The op bench now runs the whole generator once more with its enable held high by a source, and seeds the free .op with every node of that run. The seed sets only the start of the Newton iteration, and the answer is the generator's own: the free .op converges without stepping there (development run, not kept). The op deck no longer sets `.option itl1=500`. The forced and free decks of a `signoff run` at the 27 points and the 40 mismatch samples were run again without it, with signoff's ngspice settings, and every .op converged with the run's printed figures unchanged. The forced .op at tt -20 °C falls back to true gmin stepping with or without the option, and no run reached source stepping or a pseudo-transient (development run, not kept).
 
 ## 3 Extracted Island
 
@@ -105,7 +105,7 @@ At tt 27 °C 0.8 V the op bench on the extracted island (run X2) and the loops b
 
 ## 7 Device Voltages and DAC Codes
 
-The device-voltage check (`benches/voltage.tcl`) reads each run's node voltages and every device of the netlist, and fails on a thin device with more than 1.95 V between any two of gate, drain and source, a thin body outside the range of Portil Architecture, section 3 (held against the channel terminal that acts as the source), or a thick device past 5.5 V from gate to source or 11.0 V from drain to source. At the programmed code no device is over its limits at any of the 27 points of run X2, and `make voltage` found none in the 67 op runs of run S (27 points and 40 mismatch samples). The first version of the check held the body against the netlist's source terminal, and on the kit's inv_1, which has its PMOS drain on VPWR, it reported 2.16 V at ff 110 °C 0.88 V where the body sits 1.72 V above the real source. It was mended, and tests `voltage-body-swapped-pfet` and `voltage-body-swapped-nfet` hold the case.
+The device-voltage check (`checks/voltage.tcl`) reads each run's node voltages and every device of the netlist, and fails on a thin device with more than 1.95 V between any two of gate, drain and source, a thin body outside the range of Portil Architecture, section 3 (held against the channel terminal that acts as the source), or a thick device past 5.5 V from gate to source or 11.0 V from drain to source. At the programmed code no device is over its limits at any of the 27 points of run X2, and `make voltage` found none in the 67 op runs of run S (27 points and 40 mismatch samples). The first version of the check held the body against the netlist's source terminal, and on the kit's inv_1, which has its PMOS drain on VPWR, it reported 2.16 V at ff 110 °C 0.88 V where the body sits 1.72 V above the real source. It was mended, and tests `voltage-body-swapped-pfet` and `voltage-body-swapped-nfet` hold the case.
 
 One figure of the check was compared with the op bench's own printed node voltages at tt 27 °C 0.8 V (`tclsh study/generator/run.tcl --compare build/generator/x2/tt_27_0.8`). The check gives 2.270647 V from drain to source of the IBP cascode, and the bench prints 2.534760 V on IBP and 0.264118 V on the thin copy's drain, 2.270642 V apart. At ff 110 °C 0.88 V the two are 2.227524 and 2.227525 V.
 
