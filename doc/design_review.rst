@@ -5,7 +5,7 @@ ABBG Design Review
 1 Method
 ========
 
-The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, the review of the revised plan in section 4, the review of the loops at transistor level in section 5, that of their large-signal path in section 6, that of the IREF chain in section 7 and that of the start-up circuit in section 8.
+The plan of the generator was reviewed before any design work, against the requirements alone. The reviews worked concrete cases through it (headroom, range, stability and start-up at the worst corner) with hand calculations and short ngspice runs at schematic level, and reported only faults that they could show. The plan was then fixed without easing any requirement. A later round of cases and the runs made on them here are in section 3, the review of the revised plan in section 4, the review of the loops at transistor level in section 5, that of their large-signal path in section 6, that of the IREF chain in section 7, that of the start-up circuit in section 8 and that of the typical row's speed and the layout plan in section 9.
 
 2 First Review
 ==============
@@ -45,7 +45,7 @@ The findings of the first review are listed below, most serious first. The last 
      - Thin-oxide devices see more than 1.95 V: DAC switches under a 2.5 V node, MNR drains at 3.2 V when the feed cannot be sunk, bulks railed at code 0.
      - major
      - DAC and mirrors on VDD, DP and DN clamped, amplifier outputs clamped to the rated body range.
-     - device-voltage check (``benches/voltage.tcl``, tests ``voltage-*``): ``make voltage`` on every op run of ``signoff run`` and the generator study's runs at codes 0, 16 and 31 (run X2). No device is over its limits at the programmed code; at code 0 with EN high and at code 31 some are (pending row ``portil:check:device_voltage``). The startup runs come with the startup bench.
+     - device-voltage check (``checks/voltage.tcl``, tests ``voltage-*``): ``make voltage`` on every op run of ``signoff run`` and the generator study's runs at codes 0, 16 and 31 (run X2). No device is over its limits at the programmed code; at code 0 with EN high and at code 31 some are (pending row ``portil:check:device_voltage``). The startup runs come with the startup bench.
    * - DR6
      - The first body range lay outside the range where the models are valid, and the window counted on it (17 points for 100 pA instead of 11).
      - major
@@ -366,3 +366,43 @@ The start-up circuit (``portil_startup``, Portil Architecture, section 4.6) brin
      - major
      - Fixed. The timer draws nothing once charged, the bias detectors' pull-ups turn off with the bias latch, the IREF detector draws IIN / 16, and the logic is long-channel, whose leakage at ff 110 °C had been 110 nA. The bias detectors' thick copies stay on at 8 x IREF each, because a thick switch with VDD on its gate could not pass the precharge's current.
      - op bench, ``generator_current_ua`` at ff 110 °C 0.88 V: 3.787 uA with the start-up on the schematic (run S5), against 3.736 uA on the tree without it (development run of the same study, not kept).
+
+9 Typical-Row Speed and Layout Plan
+===================================
+
+The loops of run L3 settled within 100 us at four warm rows but not at tt 27 °C, and the plan was revised for it and for the layout of the loops (Portil Architecture, sections 4.2, 4.7, 7.3 and 7.5). The revision was reviewed by one independent review, which was given the requirements and the plan, ran ideal loop models and short transistor decks at schematic level, read rule values from the Magic tech file, read none of the project's netlists and did not run signoff. Its findings are DR41 to DR45. The amplifiers were then revised at schematic level ("Replica Loops at Transistor Level", section 11) and run on the extracted island (run L4, section 12). The revision of the amplifiers was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - DR41
+     - A crossover near 13 kHz with both further poles above 23 kHz still leaves 31 degrees, and a clean 60-degree loop at 11 kHz takes 64.5 us, so something beyond two poles sets L3's 117 to 136 us step at tt 27 °C.
+     - critical
+     - The target is the measured 1% time of a 10% step. The slow part was the compensation zero at 6.0 kHz, half the crossover, and the amplifiers' own pole at D1 (22 kHz in AP), which cost 20 to 23 degrees against an ideal transconductor; the window takes no part in the step. D1 now carries half the gates, the zero resistor's bias follows the tail, and AP runs four tail units at tt 27 °C. Holds for the step and the margin: 48.5 to 55.5 us (P) and 29.0 to 54.6 us (N) with 64.6 degrees or more. The P release does not: 85.1 us at 0.8 V and 144.4 us at 0.88 V against 80 us.
+     - loops study, runs A2 to A4 (section 11) and L4 (section 12); pending rows ``portil:review:p_loop_speed`` and ``abbg:spec:settle_tt_room/schematic``.
+   * - DR42
+     - The drain pole counted only the 27.2 fF of wiring; the units add 36.9 fF, so the pole sits near 15 kHz.
+     - major
+     - Measured. DP carries 72.2 fF at tt 27 °C 0.8 V (units 35.9, wiring 27.2, window 5.1, rest of the amplifier 4.0) and 2.8 fF more with the chain's feed device, so its pole is 13.6 kHz (14.3 kHz with the feed). With an ideal transconductor the P loop would cross 1.4 times higher without the wiring and 2 times higher with half the units as well, but the amplifier bound first. No measure of this revision reduces the drain capacitance.
+     - loops study, runs A1 and A2 (section 11).
+   * - DR43
+     - A follower clamp left on in the settled loop passes 3.7% of its edge current at VREF (8.1% at 110 °C), about half the feed at tt 27 °C.
+     - major
+     - Holds. The window's followers pass at most 0.12% of 64 x IREF at the operating point of the 27 points (N, ss -20 °C 0.88 V) and at most 0.0066% at the warm rows, against 0.3%.
+     - loops study, run L4, window columns (section 12).
+   * - DR44
+     - The island row makes one drain strap cross its own reference array while the other crosses nothing, so a 1% bound on the drains' coupling fails on the first layout.
+     - minor
+     - Not taken up here: it comes with the layout of ``portil_loops``. Run A2 finds the -37.5 dB plateau of the P loop gain in the amplifier's own feed-through (-54 dB with an ideal transconductor), whose zero lies near 0.9 MHz at tt 27 °C.
+     - layout of ``portil_loops`` (pending row ``portil:cell:amplifiers``); loops study, run A2.
+   * - DR45
+     - DPREF sits 13 mV below VREF during the hold, is left 10 to 11 mV above it from 80 to 150 us after the release and returns within 1 mV only near 250 us, and DP follows it.
+     - major
+     - Holds in part. The reference drains' conductance was raised toward the replica drains' (DPREF 4.13 against DP 6.16 nS at tt 27 °C 0.8 V, from 3.34), so the followers' remaining current lifts both more alike. It was not raised further, because at 2.7 x IREF / UT the schematic's inv_1 output at tt -20 °C 0.72 V left its 10 mV. The followers' gate KL still decays through its diode once the window is off, and at tt 27 °C DPREF lies up to 6.8 mV off VREF after the bulk settles and within 1 mV of its end value only 90 to 257 us after the release. A discharge of KL and KN through switches from an inverted enable was tried and made the loops' operating point fall to a false state.
+     - loops study, runs A4 and L4, reference drain columns (sections 11 and 12); pending row ``portil:review:p_loop_speed``.

@@ -82,3 +82,64 @@ test loops-tolerance-garbled {a deck that is not a loops deck fails} -setup {
 } -cleanup {
     removeDirectory loops_tolerance_garbled
 } -result {1 1}
+
+# reference drains after a release
+set loops_reference {{0 0.40 0.40} {1e-5 0.43 0.40} {2e-5 0.402 0.40} {3e-5 0.4004 0.40} {4e-5 0.4001 0.40}}
+
+test loops-reference-return {largest distance, last time outside the band and end offset} -body {
+    lassign [loops::reference $loops_reference 5e-6 1e-3] largest last end
+    list [format %.4f $largest] $last [format %.4f $end]
+} -result {0.0300 2e-5 0.0001}
+
+test loops-reference-from {samples before FROM are left out} -body {
+    lassign [loops::reference $loops_reference 1.5e-5 1e-3] largest last end
+    list [format %.4f $largest] $last
+} -result {0.0020 2e-5}
+
+test loops-reference-band {a drain just past the band counts, one on it does not} -body {
+    list \
+        [lindex [loops::reference {{0 0.4 0.4} {1e-6 0.4011 0.4} {2e-6 0.4 0.4}} 0 1e-3] 1] \
+        [lindex [loops::reference {{0 0.4 0.4} {1e-6 0.4009 0.4} {2e-6 0.4 0.4}} 0 1e-3] 1]
+} -result {1e-6 0}
+
+test loops-reference-sign {the larger distance wins in either order and keeps its sign} -body {
+    list \
+        [format %.3f [lindex [loops::reference {{0 0.41 0.4} {1e-6 0.38 0.4}} 0 1e-3] 0]] \
+        [format %.3f [lindex [loops::reference {{0 0.38 0.4} {1e-6 0.41 0.4}} 0 1e-3] 0]]
+} -result {-0.020 -0.020}
+
+test loops-reference-empty {no sample after FROM fails} -body {
+    list [catch {loops::reference $loops_reference 1 1e-3} message] $message
+} -result {1 {loops::reference: no samples at or after 1 s}}
+
+test loops-reference-garbled {a row that is not three numbers fails} -body {
+    list [catch {loops::reference {{0 0.4 0.4} {1e-6 x 0.4}} 0 1e-3} message] $message
+} -result {1 {loops::reference: row "1e-6 x 0.4" is not three numbers}}
+
+# drain window share
+test loops-window-share {the largest follower over 64 x IREF, either order} -body {
+    list \
+        [format %.3f [loops::window_share {1e-12 -3e-12 0 2e-12} 1e-10]] \
+        [format %.3f [loops::window_share {2e-12 0 -3e-12 1e-12} 1e-10]]
+} -result {0.047 0.047}
+
+test loops-window-share-limit {0.3% of 64 x IREF, just over and just under} -body {
+    list \
+        [expr {[loops::window_share {1.921e-10 0 0 0} 1e-9] > 0.3}] \
+        [expr {[loops::window_share {1.919e-10 0 0 0} 1e-9] > 0.3}]
+} -result {1 0}
+
+test loops-window-share-garbled {a missing or garbled current fails} -body {
+    list \
+        [catch {loops::window_share {1e-12 2e-12 3e-12} 1e-10}] \
+        [catch {loops::window_share {1e-12 2e-12 3e-12 nan} 1e-10}] \
+        [catch {loops::window_share {1e-12 2e-12 3e-12 4e-12} 0}]
+} -result {1 1 1}
+
+test loops-window-missing {a folder without a loops deck fails} -setup {
+    set folder [makeDirectory loops_window_missing]
+} -body {
+    list [catch {loops::window_currents $folder} message] [string match "*no loops deck*" $message]
+} -cleanup {
+    removeDirectory loops_window_missing
+} -result {1 1}

@@ -19,14 +19,16 @@ case $side in p|n) ;; *) echo "usage: amplifier.sh p|n" >&2; exit 2;; esac
 # sizes
 #   RATIO   comparator ratio of the slew path
 #   SLEW    slew current in units of 16 IREF
+#   LOAD    units of each cascoded load, the output mirrors taking twice
 #   gd      reference drain pseudo-resistor diodes
-#   zero    zero resistor units
+#   zero    zero resistor units, against diodes of its bias
 RATIO=8
 SLEW=32
+LOAD=2
 if [ $side = p ]; then
-  LOW=VSS; name=portil_ap; ports="BULK IN REF ZERO IB S0 S1 VREF VDD VSS VDDBB"; gd=10; cond=1.6; zero=3
+  LOW=VSS; name=portil_ap; ports="BULK IN REF ZERO IB S0 S1 VREF VDD VSS VDDBB"; gd=8; cond=2.0; zero=5; diodes=2
 else
-  LOW=VSSBB; name=portil_an; ports="BULK IN REF ZERO IB S0 S1 VREF VDD VSS VDDBB VSSBB"; gd=5; cond=3.2; zero=10
+  LOW=VSSBB; name=portil_an; ports="BULK IN REF ZERO IB S0 S1 VREF VDD VSS VDDBB VSSBB"; gd=4; cond=4.0; zero=5; diodes=4
 fi
 
 cat <<X
@@ -90,13 +92,13 @@ XI2     D2 IN  TAIL VDDBB $PL w=4 l=1
 
 * cascoded loads
 X
-rep LA 4 "SA D1 $LOW $LOW $NU"
+rep LA $LOAD "SA D1 $LOW $LOW $NU"
 echo "XLAC    D1 VCN SA $LOW $NL w=4 l=1"
-rep LB 4 "SB D2 $LOW $LOW $NU"
+rep LB $LOAD "SB D2 $LOW $LOW $NU"
 echo "XLBC    D2 VCN SB $LOW $NL w=4 l=1"
 echo
 echo "* pull-up path, gain 2"
-rep UA 8 "SU D1 $LOW $LOW $NU"
+rep UA $((2 * LOAD)) "SU D1 $LOW $LOW $NU"
 if [ $side = p ]; then
   echo "XUAC    UP VCN SU $LOW $NL w=4 l=1"
 else
@@ -109,32 +111,34 @@ rep OU 2 "SO UP RU VDDBB $PU"
 echo "XOUC    BULK VCP SO VDDBB $PL w=4 l=1"
 echo
 echo "* pull-down path, gain 2"
-rep OD 8 "SD D2 RD $LOW $NU"
+rep OD $((2 * LOAD)) "SD D2 RD $LOW $NU"
 echo "XODC    BULK VCN SD $LOW $NL w=4 l=1"
 cat <<X
 
-* slew comparators: X falls when I1 > $RATIO I2, Y rises when I2 > $RATIO I1
+* slew comparators: X falls when I1 > $RATIO I2, Y rises when I2 > $RATIO I1.
+* The Y side takes a quarter-unit copy of C2 against two units on D1, so
+* that D1, the slowest node of the linear path, carries few gates.
 X
 rep CA 1 "C2 D2 $LOW $LOW $NU"
 rep CB 1 "C2 C2 VDDBB VDDBB $PU"
 rep XU $((2 * RATIO)) "X C2 VDDBB VDDBB $PU"
 if [ $side = p ]; then
   rep XD 2 "X D1 VSS VSS $NU"
-  rep YU 2 "Y C2 VDDBB VDDBB $PU"
-  rep YD $((2 * RATIO)) "Y D1 VSS VSS $NU"
+  echo "XYU     Y C2 VDDBB VDDBB $PL w=1 l=$((RATIO))"
+  rep YD 2 "Y D1 VSS VSS $NU"
 else
   echo "XXC     XC VSS X VDDBB $PL w=1 l=1"
   rep XD 2 "XC D1 VSSBB VSSBB $NU"
-  rep YU 2 "YC C2 VDDBB VDDBB $PU"
+  echo "XYU     YC C2 VDDBB VDDBB $PL w=1 l=$((RATIO))"
   echo "XYC     YC VSS Y VSSBB $NL w=1 l=1"
-  rep YD $((2 * RATIO)) "Y D1 VSSBB VSSBB $NU"
+  rep YD 2 "Y D1 VSSBB VSSBB $NU"
   cat <<X
 
 * the Y decision again, swinging up to VDDBB for the window switches
 X
-  rep WU 2 "YP C2 VDDBB VDDBB $PU"
+  echo "XWU     YP C2 VDDBB VDDBB $PL w=1 l=$((RATIO))"
   echo "XWC     YP VSS WC VSSBB $NL w=1 l=1"
-  rep WD $((2 * RATIO)) "WC D1 VSSBB VSSBB $NU"
+  rep WD 2 "WC D1 VSSBB VSSBB $NU"
 fi
 cat <<X
 
@@ -211,10 +215,18 @@ XKUR    VSS KU REF REF $PV w=1 l=1
 XKUO    KU IB VDDBB VDDBB $PL w=1 l=8
 XKUD    KU KU VDD VSS $NT w=1 l=1
 
-* zero resistor from ZERO to VSS, linear conductance $((16 * zero)) IREF / UT
+* zero resistor from ZERO to VSS. Its bias copies the tail's selection, so
+* the linear conductance is $zero/$diodes x (1 + S0 + 2 S1) x 16 IREF / UT and
+* the zero moves with gm.
+XRB1    RG IB VDDBB VDDBB $PU
+XRB2    R2 IB VDDBB VDDBB $PU
+XRBS2   RG SB0 R2 VDDBB $PL w=1 l=0.5
+XRB3    R3 IB VDDBB VDDBB $PU
+XRBS3   RG SB1 R3 VDDBB $PL w=1 l=0.5
+XRB4    R4 IB VDDBB VDDBB $PU
+XRBS4   RG SB1 R4 VDDBB $PL w=1 l=0.5
 X
-rep RB 1 "RG IB VDDBB VDDBB $PU"
-rep RD 1 "RG RG VSS VSS $NT w=1 l=1"
+rep RD $diodes "RG RG VSS VSS $NT w=1 l=1"
 rep R $zero "ZERO RG VSS VSS $NT w=1 l=1"
 cat <<X
 

@@ -10,7 +10,8 @@
 * amplifier
 XA      AMP DN REF ZERO IB S0 S1 VREF VDD VSS VDDBB VSSBB portil_an
 
-* bulk capacitor, 2 x 27 x 27 um, top plate on the bulk
+* bulk capacitor, 27 x 27 um, top plate on the bulk. Half the P loop's,
+* because the N replica's body effect falls as VBULKN goes more negative
+* and the N loop needs the gain at 0.88 V.
 XC1     BULK ZERO sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XC2     BULK ZERO sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 .ends portil_loop_n

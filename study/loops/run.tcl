@@ -15,6 +15,7 @@
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches replica.tcl]
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches settling.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] settle settle.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] checks voltage.tcl]
 
 namespace eval loops {
     variable here      [file dirname [file normalize [info script]]]
@@ -133,6 +134,106 @@ proc loops::tolerance {folder} {
 }
 
 # =============================================================================
+# Reference drains and drain window
+# =============================================================================
+
+# Largest distance of a reference drain from VREF at or after FROM, the last
+# time at which it lies more than BAND from its value at the end of the run
+# (FROM when it never does), and its distance from VREF at the end, from ROWS
+# of {time drain vref}
+proc loops::reference {rows from band} {
+    foreach value [list $from $band] {
+        if {![string is double -strict $value]} {
+            error "loops::reference: \"$value\" is not a number"
+        }
+    }
+    set largest {}
+    set last $from
+    set kept {}
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "loops::reference: row \"$row\" is not three numbers"
+        }
+        lassign $row time drain vref
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "loops::reference: row \"$row\" is not three numbers"
+            }
+        }
+        if {$time < $from} {
+            continue
+        }
+        set distance [expr {$drain - $vref}]
+        if {$largest eq "" || abs($distance) > abs($largest)} {
+            set largest $distance
+        }
+        lappend kept [list $time $drain]
+    }
+    if {$largest eq ""} {
+        error "loops::reference: no samples at or after $from s"
+    }
+    set end [lindex $kept end 1]
+    foreach sample $kept {
+        lassign $sample time drain
+        if {abs($drain - $end) > $band} {
+            set last $time
+        }
+    }
+    list $largest $last [expr {$end - $vref}]
+}
+
+# Largest drain window current of one amplifier as a share of 64 x IREF in
+# percent, from the drain currents of its four followers
+proc loops::window_share {currents iref} {
+    if {[llength $currents] != 4} {
+        error "loops::window_share: [llength $currents] follower currents, expected 4"
+    }
+    if {!([string is double -strict $iref] && $iref > 0)} {
+        error "loops::window_share: IREF \"$iref\" is not a positive number"
+    }
+    set largest 0.0
+    foreach current $currents {
+        if {![string is double -strict $current]} {
+            error "loops::window_share: current \"$current\" is not a number"
+        }
+        set largest [expr {max($largest, abs($current))}]
+    }
+    expr {100.0 * $largest / (64.0 * $iref)}
+}
+
+# Follower currents of both amplifiers at the operating point of the loops
+# deck in FOLDER, as {p {four} n {four}}
+proc loops::window_currents {folder} {
+    set deck [file join $folder loops.sp]
+    if {![file isfile $deck]} {
+        error "loops::window_currents: no loops deck in $folder"
+    }
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set output [file join $folder window]
+    set names {}
+    set values {}
+    foreach side {p n} {
+        foreach {device model} {xkli nfet_01v8 xklr nfet_01v8 xkui pfet_01v8_lvt xkur pfet_01v8_lvt} {
+            lappend names ${side}_$device
+            lappend values "\$&@m.xloops.x$side.xa.$device.msky130_fd_pr__$model\[id\]"
+        }
+    }
+    set lines [list "echo \"[join $names]\" > $output" "echo \"[join $values]\" >> $output"]
+    if {[string first "\nquit\n" $text] < 0} {
+        error "loops::window_currents: $deck is not a loops deck"
+    }
+    set text [string map [list "\nquit\n" "\n[join $lines \n]\nquit\n"] $text]
+    set channel [open $output.sp w]
+    puts -nonewline $channel $text
+    close $channel
+    ngspice::batch [list $output.sp] 1
+    set row [lindex [ngspice::read_table $output $names 1] 0]
+    list p [lrange $row 0 3] n [lrange $row 4 7]
+}
+
+# =============================================================================
 # One point
 # =============================================================================
 
@@ -193,8 +294,10 @@ proc loops::transient {corner iref mode finish {seed {}}} {
     # The operating point keeps a source's waveform unless both its dc value
     # and its waveform are altered. It starts from the loops bench's bulks.
     if {[llength $seed]} {
-        lassign $seed bulkp bulkn
-        append source "\n.nodeset v(vbulkp)=$bulkp v(vbulkn)=$bulkn"
+        append source "\n.nodeset"
+        foreach node {vbulkp vbulkn dp dn dpref dnref} value $seed {
+            append source " v($node)=$value"
+        }
     }
     set deck [file join $folder $mode.sp]
     ngspice::fill [file join $here transient.sp] $deck [list \
@@ -219,9 +322,10 @@ proc loops::transient {corner iref mode finish {seed {}}} {
             dict set found ${column}_$key $figure
         }
     }
+    set drains [ngspice::read_table ${output}_drain.txt {time dp dn dpref dnref vref} 10]
     foreach column {dp dn} index {1 2} {
         set values {}
-        foreach row [ngspice::read_table ${output}_drain.txt {time dp dn} 10] {
+        foreach row $drains {
             if {[lindex $row 0] >= $edge} {
                 lappend values [lindex $row $index]
             }
@@ -234,6 +338,25 @@ proc loops::transient {corner iref mode finish {seed {}}} {
         if {[lindex $row 0] >= $edge} {
             lset peaks 0 [expr {max([lindex $peaks 0], abs([lindex $row 1]))}]
             lset peaks 1 [expr {max([lindex $peaks 1], abs([lindex $row 2]))}]
+        }
+    }
+    foreach column {dpref dnref} index {3 4} side {p n} {
+        set settle [dict get $found settle_$side]
+        set from [expr {$edge + ($settle eq "unsettled" ? 80e-6 : $settle)}]
+        set rows [lmap row $drains {list [lindex $row 0] [lindex $row $index] [lindex $row 5]}]
+        lassign [reference $rows $from 1e-3] largest last end
+        dict set found ${column}_after $largest
+        dict set found ${column}_return [expr {$last - $edge}]
+        dict set found ${column}_end $end
+    }
+    set devices [voltage::devices [list $deck {*}[replica::included [dict get $corner netlist]]]]
+    set checked [voltage::check $devices [voltage::read_raw $output.raw instants]]
+    dict set found violations [llength [dict get $checked violations]]
+    foreach class $voltage::classes {
+        if {[dict exists $checked $class]} {
+            set entry [dict get $checked $class]
+            dict set found worst_$class [list [dict get $entry margin] [dict get $entry path] \
+                [dict get $entry quantity] [lindex $instants [dict get $entry point]]]
         }
     }
     dict set found peak_p [lindex $peaks 0]
@@ -261,6 +384,14 @@ proc loops::point {folder} {
     set output [replica::deck loops $corner $iref]
     set rows [ngspice::read_table $output [dict get $replica::columns loops] 1]
     set result [replica::loops_figures [lindex $rows 0] $iref]
+    set voltages [dict create]
+    foreach name [dict get $replica::columns loops] value [lindex $rows 0] {
+        dict set voltages $name $value
+    }
+
+    dict for {side currents} [window_currents $folder] {
+        dict set result window_${side}_pct [window_share $currents $iref]
+    }
 
     set output [replica::deck loop $corner $iref]
     set slowest {}
@@ -298,7 +429,8 @@ proc loops::point {folder} {
         }
     }
     foreach mode $modes {
-        set found [transient $corner $iref $mode $finish [list [dict get $result vbulkp_v] [dict get $result vbulkn_v]]]
+        set seed [lmap name {vbulkp vbulkn dp dn dpref dnref} {dict get $voltages $name}]
+        set found [transient $corner $iref $mode $finish $seed]
         foreach side {p n} {
             set settle [dict get $found settle_$side]
             dict set result ${mode}_${side}_us [expr {$settle eq "unsettled" ? "unsettled" : 1e6 * $settle}]
@@ -311,6 +443,17 @@ proc loops::point {folder} {
         }
         foreach name {vbulkp_low vbulkp_high vbulkn_low vbulkn_high dp_low dp_high dn_low dn_high} {
             dict set result ${mode}_${name}_v [dict get $found $name]
+        }
+        dict set result ${mode}_violations [dict get $found violations]
+        foreach class $voltage::classes {
+            if {[dict exists $found worst_$class]} {
+                dict set result ${mode}_worst_$class [dict get $found worst_$class]
+            }
+        }
+        foreach name {dpref dnref} {
+            dict set result ${mode}_${name}_after_mv [expr {1e3 * [dict get $found ${name}_after]}]
+            dict set result ${mode}_${name}_return_us [expr {1e6 * [dict get $found ${name}_return]}]
+            dict set result ${mode}_${name}_end_mv [expr {1e3 * [dict get $found ${name}_end]}]
         }
         set channel [open [file join $folder result.tcl] w]
         puts $channel [list set result $result]
@@ -397,6 +540,52 @@ proc loops::tables {results} {
     }
     if {[llength $excursions]} {
         lappend lines "" $header "|---|---|---|---|---|---|---|---|---|---|---|" {*}$excursions
+    }
+
+    # drain window at the operating point, reference drains after each release
+    set windows {}
+    foreach entry $results {
+        lassign $entry point figures
+        if {![dict exists $figures window_p_pct]} {
+            continue
+        }
+        set cells [list $point [number [dict get $figures window_p_pct] %.2g] [number [dict get $figures window_n_pct] %.2g]]
+        foreach name {dpref dnref} {
+            foreach figure {after_mv end_mv return_us} format {%.1f %.1f %.4g} {
+                set key release_${name}_$figure
+                lappend cells [expr {[dict exists $figures $key] ? [number [dict get $figures $key] $format] : ""}]
+            }
+        }
+        lappend windows "| [join $cells { | }] |"
+    }
+    if {[llength $windows]} {
+        lappend lines "" "| Point | Window P (%) | Window N (%) | DPREF after (mV) | DPREF end (mV) | DPREF within 1 mV (us) | DNREF after (mV) | DNREF end (mV) | DNREF within 1 mV (us) |" \
+            "|---|---|---|---|---|---|---|---|---|" {*}$windows
+    }
+
+    # device voltages over each transient
+    set checks {}
+    foreach entry $results {
+        lassign $entry point figures
+        foreach mode {release step} {
+            if {![dict exists $figures ${mode}_violations]} {
+                continue
+            }
+            set cells [list $point $mode [dict get $figures ${mode}_violations]]
+            foreach class $voltage::classes {
+                if {[dict exists $figures ${mode}_worst_$class]} {
+                    lassign [dict get $figures ${mode}_worst_$class] margin path quantity instant
+                    lappend cells [format "%.3f (%s %s, %.2f us)" $margin $path $quantity [expr {1e6 * $instant}]]
+                } else {
+                    lappend cells ""
+                }
+            }
+            lappend checks "| [join $cells { | }] |"
+        }
+    }
+    if {[llength $checks]} {
+        lappend lines "" "| Point | Mode | Pairs over | Thin terminal margin (V) | Thin body margin (V) | Thick gate margin (V) | Thick drain margin (V) |" \
+            "|---|---|---|---|---|---|---|" {*}$checks
     }
     join $lines \n
 }

@@ -41,7 +41,9 @@ let ip = i(vprobep)
 let in = i(vproben)
 wrdata @OUTPUT@_tran.txt vbulkp vbulkn
 wrdata @OUTPUT@_current.txt ip in
-wrdata @OUTPUT@_drain.txt dp dn
+wrdata @OUTPUT@_drain.txt dp dn dpref dnref vref
+set filetype = ascii
+write @OUTPUT@.raw
 @FINAL@
 op
 echo "vbulkp vbulkn" > @OUTPUT@_final.txt

@@ -10,29 +10,30 @@ The cells are listed below. All but the island are SPICE schematics in `designs/
 |------|----------|
 | `portil_loops` | `portil_island` with the replicas, the two off reference arrays and the load cells, one `portil_loop_p`, one `portil_loop_n` and `portil_hold` |
 | `portil_loop_p` | `portil_ap` and two 27 x 27 um `cap_mim_m3_1` from VBULKP to the zero node |
-| `portil_loop_n` | `portil_an` and two 27 x 27 um `cap_mim_m3_1` from VBULKN to the zero node |
+| `portil_loop_n` | `portil_an` and one 27 x 27 um `cap_mim_m3_1` from VBULKN to the zero node |
 | `portil_ap`, `portil_an` | thick-oxide amplifiers, written by `designs/abbg/amplifier.sh` |
 | `portil_limit_p`, `portil_limit_n` | the bulk limits inside each amplifier ("Bulk Limits of the Error Amplifiers", `study/limits/report.md`) |
 | `portil_hold` | the enable: bulks held at zero bias while EN is low |
 
-The amplifiers are symmetric OTAs in g5v0d10v5 devices. The PMOS input pair takes its tail from VDDBB, and its currents are mirrored with a gain of 2 to the output through low-voltage cascoded mirrors, whose cascode gates come from long diodes at 16 x IREF. In development runs that are not kept, the PMOS mirror's output conductance put a systematic offset of more than 10 mV on the N loop without the cascodes. AN's NMOS devices have their sources and bodies at VSSBB, and its pull-up path crosses to VDDBB through two cascodes, because across one cascode 5 V of drain voltage raised impact ionisation that added about 13% to that path at 27 °C in a development run that is not kept.
+The amplifiers are symmetric OTAs in g5v0d10v5 devices. The PMOS input pair takes its tail from VDDBB, and its currents are mirrored with a gain of 2 to the output through low-voltage cascoded mirrors of two and four units (W 1 um, L 2 um), whose cascode gates come from long diodes at 16 x IREF. In development runs that are not kept, the PMOS mirror's output conductance put a systematic offset of more than 10 mV on the N loop without the cascodes. AN's NMOS devices have their sources and bodies at VSSBB, and its pull-up path crosses to VDDBB through two cascodes, because across one cascode 5 V of drain voltage raised impact ionisation that added about 13% to that path at 27 °C in a development run that is not kept.
 
 The tail has four units of 16 x IREF, of which 1 + S0 + 2 x S1 are switched on. S1 and S0 are VDD logic, driven like D[4:0], and each is taken to VDDBB by a thick nfet against a weak copy of the bias. The programming table sets the ratio of each amplifier for each process and temperature (DR30), as the highest that keeps 60 degrees on both loops at all three supplies on the extracted island (runs R1 to R4, section 2). The sizes that differ between the two amplifiers are listed below.
 
 | Item | AP | AN |
 |------|----|----|
 | tail | 1 to 4 x 16 x IREF, from the table | 4 x 16 x IREF at every row |
-| zero resistor, linear conductance | 48 x IREF / UT | 160 x IREF / UT |
-| reference drain to VREF, linear conductance | 1.6 x IREF / UT | 3.2 x IREF / UT |
+| zero resistor, linear conductance | 40 x ratio x IREF / UT | 20 x ratio x IREF / UT (80 x IREF / UT) |
+| reference drain to VREF, linear conductance | 2.0 x IREF / UT | 4.0 x IREF / UT |
+| bulk capacitor | 2.9 pF | 1.45 pF |
 | output stage | VSS to VDDBB | VSSBB to VDDBB |
 
-The zero resistor is an nfet_01v8 pseudo-resistor from the capacitor's lower plate to VSS, gated from a diode at 16 x IREF, so its linear conductance is the diode current times the width ratio over UT. Two thin diodes clamp the lower plate to about 0.4 V either way, so that the capacitor recharges through them once the resistor leaves its linear range of a few UT. The reference drain is tied to VREF by a thick nfet pseudo-resistor of about the replica's own output conductance, gated from a diode whose source is at VREF.
+The zero resistor is an nfet_01v8 pseudo-resistor from the capacitor's lower plate to VSS, gated from diodes that take a copy of the tail's selection (1 + S0 + 2 x S1 units of 16 x IREF), so its linear conductance is the diode current times the width ratio over UT and the compensation zero moves with gm from row to row. Two thin diodes clamp the lower plate to about 0.4 V either way, so that the capacitor recharges through them once the resistor leaves its linear range of a few UT. The reference drain is tied to VREF by a thick nfet pseudo-resistor nearer the replica's own output conductance than before (on the P side 4.13 against 6.16 nS at tt 27 °C 0.8 V, section 11), gated from diodes whose source is at VREF, so that the reference drain recovers from the slew with nearer the replica drain's time constant.
 
 The large-signal path has three parts (Portil Architecture, section 4.2).
 
 | Part | Circuit |
 |------|---------|
-| slew | 32 units of 16 x IREF each way (512 x IREF), a thick pfet copy from VDDBB and a thick nfet copy to the low rail, each switched onto the bulk by a comparator of copies of the pair's currents that trips when one side carries 8 times the other |
+| slew | 32 units of 16 x IREF each way (512 x IREF), a thick pfet copy from VDDBB and a thick nfet copy to the low rail, each switched onto the bulk by a comparator of copies of the pair's currents that trips when one side carries 8 times the other. The comparator that watches D1 takes two units there against a quarter-unit copy (W 1 um, L 8 um) of the other side, so that D1 carries 10 gates in AP and 12 in AN |
 | drain window | while either comparator has tripped, thin followers hold each replica and reference drain within about UT asinh(imbalance / 8 x IREF) of VREF: an nfet_01v8 from VDD below VREF and a pfet_01v8_lvt to VSS above it, biased from diodes at 16 x IREF with their sources at VREF. Off, the pfets' gates rise a threshold above VDD, because at ff 110 °C a low-threshold pfet at zero gate drive leaks 3 % of the feed |
 | bulk limits | `portil_limit_p` and `portil_limit_n` drive one series switch at the rail end of each drive path, linear and slew alike, so that the output stage stops pulling once its bulk reaches a limit (VBULKP from VDD - 0.100 to VDD - 0.085 V and VDD + 1.70 to VDD + 1.95 V, VBULKN +0.05 to +0.30 V and -1.95 to -1.70 V) |
 
@@ -40,7 +41,7 @@ The comparators' outputs are held within two or three thresholds of their idle r
 
 While EN (VDD logic) is low, `portil_hold` ties VBULKP to VDD through a thick nfet whose gate comes from a VDD-to-VDDBB level shifter, and ties VBULKN to VSS through a thick pfet whose gate a mirror pulls to VSSBB. With EN high the hold draws no current. The amplifiers are not switched off, because their bias is IREF itself and the hold overrides them.
 
-Runs L1 and L2 (sections 3 to 7) were made on the amplifiers before this revision, which had AP at one tail unit and AN at four, a slew path of two long devices switched straight onto the bulk, no drain window, no limits and the off reference arrays outside the island. Run L3 is on the present design.
+Runs L1 and L2 (sections 3 to 7) were made on the amplifiers before the large-signal revision, which had AP at one tail unit and AN at four, a slew path of two long devices switched straight onto the bulk, no drain window, no limits and the off reference arrays outside the island. Run L3 (sections 8 to 10) is on that revision. The present sizes come from the typical-row revision of section 11, which cut the gates on D1 and D2 to half (loads of four and mirrors of eight units before, and 16 comparator units on D1), set the zero resistor from the tail's selection (48 x IREF / UT in AP and 160 x IREF / UT in AN before), raised the reference drains' conductance (1.6 and 3.2 x IREF / UT before, 2.0 and 4.0 now) and halved the N bulk capacitor. Run L4 (section 12) is on the present design.
 
 ## 2 Runs
 
@@ -52,7 +53,10 @@ The runs of this report are listed below. Each was made on 2026-12-22 with ngspi
 | L2 | extracted `portil_island`, `portil_prep`, `portil_nrep` of the layouts built from this commit | loops and loop benches at 27 points |
 | V1 | L1's tt 27 °C 0.8 V point | the P loop gain by a test voltage in series at the bulk, combined with L1's test current |
 | R1 to R4 | extracted island with the reference arrays, amplifiers of this revision with the first P limit cell (run B1 of the limits study) | loops and loop benches at 27 points with AP's bias ratio forced to 1, 2, 3 and 4 and AN's to 4 |
-| L3 | extracted `portil_island` with the reference arrays, `portil_prep` and `portil_nrep` of the layouts built from this commit, with the present amplifiers and limits | loops and loop benches, a release from the hold and a 10% feed step at all 27 points, each transient at most 2 ms |
+| L3 | extracted `portil_island` with the reference arrays, `portil_prep` and `portil_nrep` of the layouts built from this commit, with the amplifiers of the large-signal revision and the limits of run B2 | loops and loop benches, a release from the hold and a 10% feed step at all 27 points, each transient at most 2 ms |
+| A1 to A4 | L3's extracted island and amplifiers, tt 27 °C at 0.72, 0.8 and 0.88 V; A1 to A3 also on the present amplifiers | drain admittance, loop gains with ideal transconductors, amplifier phase, internal nodes of L3's release and step (section 11) |
+| V1 to V9 | L3's extracted island, tt 27 °C, amplifiers edited from L3's | scratch variants of the typical-row revision, loops and loop benches, release and step (section 11) |
+| L4 | the extracted island of L3, with the present amplifiers, the present `portil_loop_n` and the limits of run B2 | as L3, with the drain window's current at the operating point, the reference drains after each release and the device-voltage check on every transient (section 12) |
 
 The commands were `make`, then `tclsh study/loops/run.tcl build/loops/l1 designs/abbg/portil_island.spice designs/abbg/portil_prep.spice designs/abbg/portil_nrep.spice` for L1, and `tclsh study/loops/run.tcl build/loops/l2 build/extracted/portil_island.spice build/extracted/portil_prep.spice build/extracted/portil_nrep.spice --no-transients` for L2. V1 is `tclsh study/loops/run.tcl --voltage build/loops/l1/tt_27_0.8`. R1 to R4 were `tclsh study/loops/run.tcl build/loops/scanN ISLAND PREP NREP --ratios N 4 --no-transients` with the extracted netlists of L2's command, and L3 was `tclsh study/loops/run.tcl build/loops/l3 build/extracted/portil_island.spice build/extracted/portil_prep.spice build/extracted/portil_nrep.spice --releases 2e-3`, seven points at a time. The cold tolerance check of section 10 was `tclsh study/loops/run.tcl --tolerance` on L3's six points at tt and ss -20 °C. The driver (`run.tcl`) runs the two benches' own code (`benches/replica.tcl`) at each point and writes `summary.txt` and `tables.md` into the run folder, which are not committed. In L2 the off reference arrays are the extracted `portil_prep` and `portil_nrep` on their own, because the island's layout does not hold them yet, and the amplifiers, capacitors and hold are schematics.
 
@@ -354,10 +358,308 @@ Architecture 7.2 expects tt, ss and ff -20 °C and ss 27 °C to miss 100 us. The
 
 The cold operating points were solved again at abstol 1e-16 (DR24). The inv_1 output moved by at most 28 uV (ss -20 °C 0.88 V; 18 uV at ss -20 °C 0.72 V, at most 1 uV at tt -20 °C), so no row's verdict depends on the tolerance.
 
-## 11 Not Covered
+## 11 What Sets the Typical Row
+
+At tt 27 °C run L3 stepped in 117 to 136 us (P) and released in 133 to 370 us, against the 60 and 80 us that the row needs of the loops (Portil Architecture, section 4.2). Four runs were made on L3's design to find why, at tt 27 °C on L3's extracted island with the loops driver's own decks. Runs A1 to A3 were repeated on the present amplifiers. The decks of these runs were written by scratch scripts outside the repository, which are not committed, and the figures below cannot be rerun from it.
+
+| Run | What it measures |
+|-----|------------------|
+| A1 | each drain's capacitance as the AC admittance of DP, DPREF, DN and DNREF at 10 kHz at the loops bench's operating point, with both bulks held at AC ground by 1 F, split by detaching in turn the window followers, the rest of the amplifier input and the hold (each through a 1 GH inductor, so that the operating point stays) and by deleting the extracted wiring capacitors of the four drains. The feed device is the chain's (four nfet_01v8 W 1 um L 4 um for DP, four pfet_01v8_lvt W 2 um L 4 um for DN) at 64 x IREF on nodes of its own |
+| A2 | the loop gain with each amplifier replaced by an ideal transconductor of the same gm, output conductance, zero resistor and reference resistor (their small-signal values at the operating point), broken at its control through a 1e15 H and 1 F pair so that the operating point stays closed; then the same with the drains' wiring deleted, and with a further -18 fF (P) or -14.6 fF (N) on each drain, half the units' share |
+| A3 | each amplifier's transconductance from IN to BULK and the voltage at D1, from 100 Hz to 1 MHz, with the bulk, IN and REF held at their operating points |
+| A4 | L3's release at 0.8 V with the zero node, the window's bias nodes KL, KU and E and the comparator outputs written out, and L3's 10% step with E and the comparator outputs |
+
+The drain capacitances of run A1 at 0.8 V are listed below in fF. The pole is the node's conductance over its capacitance, with the chain's feed device in brackets.
+
+| Node | Total | Units | Wiring | Window | Rest of amplifier | Hold | Conductance (nS) | Pole (kHz) | Feed device |
+|------|-------|-------|--------|--------|-------------------|------|------------------|------------|-------------|
+| DP | 72.2 | 35.9 | 27.2 | 5.1 | 4.0 | 0.0 | 6.16 | 13.6 (14.3) | 2.8 fF, 0.55 nS |
+| DPREF | 74.6 | 35.8 | 27.2 | 5.1 | 6.4 | 0.2 | 3.34 | 7.1 | none |
+| DN | 63.0 | 29.2 | 24.7 | 5.1 | 4.0 | 0.0 | 7.95 | 20.1 (21.0) | 1.9 fF, 0.60 nS |
+| DNREF | 64.6 | 29.2 | 24.7 | 5.1 | 5.5 | 0.2 | 6.61 | 16.3 | none |
+
+At 0.72 and 0.88 V the units give 38.3 and 33.8 fF on DP and 31.0 and 27.5 fF on DN. The other parts move by less than 0.5 fF, and the P drain pole lies at 13.4 and 13.8 kHz. The units and the wiring (10.9 fF of it to VDD and 11.8 fF to VREF on DP) make 87% of each drain. The reference drains carry the same units and wiring, but in L3 the P reference's pseudo-resistor gave it 3.34 nS against the replica's 6.16 nS, so DPREF recovered with twice DP's time constant.
+
+The loop gains of run A2 are listed below as crossover and margin, with the gain above 300 kHz.
+
+| Supply (V) | Loop | As built | Ideal transconductor | Wiring deleted | Half the units also | Plateau as built, ideal (dB) |
+|------------|------|----------|----------------------|----------------|---------------------|------------------------------|
+| 0.72 | P | 13.6 kHz, 63.6° | 19.6 kHz, 86.6° | 27.3 kHz, 91.7° | 37.8 kHz, 101.2° | -37.5, -53.6 |
+| 0.8 | P | 12.3 kHz, 69.1° | 17.7 kHz, 90.7° | 25.1 kHz, 96.7° | 35.1 kHz, 107.6° | -37.3, -54.2 |
+| 0.88 | P | 11.0 kHz, 74.5° | 15.9 kHz, 94.9° | 22.7 kHz, 102.1° | 31.7 kHz, 114.8° | -37.2, -54.7 |
+| 0.72 | N | 12.3 kHz, 68.8° | 14.5 kHz, 91.8° | 17.1 kHz, 105.8° | 18.9 kHz, 117.3° | -33.7, -48.1 |
+| 0.8 | N | 10.0 kHz, 73.8° | 11.4 kHz, 93.7° | 12.5 kHz, 105.6° | 13.0 kHz, 114.1° | -33.5, -49.3 |
+| 0.88 | N | 7.5 kHz, 79.5° | 8.2 kHz, 95.2° | 8.5 kHz, 103.7° | 8.6 kHz, 109.1° | -33.2, -50.9 |
+
+The amplifiers, not the drains, set L3's margin and crossover. With an ideal transconductor of the same gm the P loop crosses 1.4 times higher with 20 to 23 degrees more margin, and in run A3 AP's transconductance lags 23.4 degrees at 12.6 kHz (AN 17.2), because D1 reaches -45 degrees at 22 kHz (AN 28 kHz). D1 carried the gates of 30 units in AP and 46 in AN: the load, the output mirror, and 16 comparator units (and 16 more in AN for the window's decision). The -37.5 dB plateau is the amplifier's own feed-through as well, since the ideal transconductor leaves -54 dB. The residual zero that it implies lies near 0.9 MHz, 70 times the crossover, so it does not bind. Less drain capacitance would raise the P crossover by 1.4 to 2 times with more margin, but only once the amplifier is faster.
+
+The step's 1% time comes from the compensation zero. In run A4 the 10% step leaves E at its idle rail and every comparator output within 10 mV of VDDBB, so the drain window takes no part and the step is linear. L3's zero resistor was 110 nS at tt 27 °C (A2, the pseudo-resistor's conductance at the operating point), which against 2.9 pF puts the zero at 6.0 kHz, half the crossover. The loop then has a closed-loop pole near the zero whose residue decays with about twice R x C. In L3's release the zero node, pushed to 88 mV by the slew current through R, decays from 28 to 5.6 mV between 120 and 200 us after the edge (a time constant of about 50 us). With a zero resistor of 3.3 times the conductance (variant V1), the step settles in 60.7 us.
+
+The release's tail is the reference drain's return and the window's slow turn-off. In run A4 the window stays on until about 110 us, because E falls through its weak pull-down over 60 us. KL, the gate of the nfet followers, is left charged at 0.65 V once the window's sources switch off and decays only through its own diode, logarithmically (0.80 V at the edge, 0.61 V at 200 us, 0.54 V at 1 ms), so the follower keeps lifting DPREF: DPREF lies 10 to 13 mV above VREF from 80 to 150 us and within 1 mV of it only at 250 us. With DPREF's conductance at half DP's, the same follower current lifts the reference drain twice as far as the replica drain. And the slew current through the zero resistor leaves the bulk pulled back by the zero node's voltage when the slew ends: in variant V8 at 0.88 V VBULKP comes within 25 mV of its final value at 80 us, then falls back 20 mV while the zero node discharges, before it settles at 130 us.
+
+The scratch variants that led to the present amplifiers are listed below. Each is L3's amplifiers with the changes named and the changes of the rows above it, run at tt 27 °C with the loops driver on L3's extracted island, with the ratio given for P and 4 for N. None is kept. Times are P / N in us, margins P / N in degrees, and each cell gives 0.72, 0.8 and 0.88 V.
+
+| Variant | Change | Ratio P | Margin | 10% step | Release |
+|---------|--------|---------|--------|----------|---------|
+| L3 | as built | 2 | 63.6, 69.1, 74.5 / 68.8, 73.8, 79.5 | 117, 126, 136 / 36, 56, 89 | 133, 211, 370 / 52, 77, 112 |
+| V1 | zero resistor 160 x IREF / UT (10 units) | 3 | -, 60.6, - / -, 73.8, - | -, 60.7, - / -, 55.3, - | -, 176.8, - / -, 82.3, - |
+| V3 | reference drains 2.7 and 4.0 x IREF / UT | 3 | 57.5, 60.1, 62.5 / 68.1, 73.0, 78.6 | 61.1, 66.4, 70.9 / 34.6, 51.6, 82.8 | 43.5, 85.4, 165.1 / 59.0, 83.4, 108.8 |
+| V6 | loads of 2 units, mirrors of 4, Y comparator of 2 units against a quarter unit | 3 | 65.8, 67.9, 69.8 / 77.8, 81.5, 85.4 | 59.6, 62.7, 61.3 / 48.3, 66.2, 94.9 | 63.7, 94.9, 170.4 / 48.2, 73.9, 114.5 |
+| V6 | the same | 4 | 63.9, -, 67.7 / 77.8, -, 85.3 | 49.5, -, 54.7 / 48.2, -, 94.8 | 52.2, -, 145.2 / 48.4, -, 116.5 |
+| V7 | one N bulk capacitor, N zero resistor 80 x IREF / UT | 4 | 63.9, 65.9, 67.8 / 66.0, 71.5, 78.2 | 49.4, 53.4, 56.9 / 27.1, 35.9, 53.0 | 54.0, 84.1, 145.7 / 29.0, 32.5, 55.3 |
+
+Four other variants were dropped. V2 pulled KL and KN to VSS through thick switches from an inverter of E once the window had switched off, with a stronger pull-down of E. Its loops bench fell back to a pseudo-transient that ended on a false state (inv_1 output 361 mV off, VBULKP 0.45 V), so it was not run further. V8 halved the P bulk capacitor as well, with half the zero resistor's conductance, and lost 6 to 10 degrees (57.7 degrees at 0.72 V at ratio 2). V9 raised the slew current to 1024 x IREF, which brought the P release at 0.8 V to 65.1 us but left 0.88 V at 129.5 us and overshot by 61 mV (P) and 147 mV (N). A zero resistor of twice V7's conductance left 56.1 and 58.2 degrees. A slew switch of eight times the width changed the 0.88 V release by 0.3 us. The step with the drain window disabled was attempted with the four followers' gates tied off, and its loops bench settled with AP drawing 10 nA more from VDDBB and a P crossover of 216 Hz at 0.8 V, so that run was not used.
+
+V7's zero resistor of fixed conductance left 57.9 and 59.6 degrees at ss -20 °C and ss 27 °C 0.72 V at ratio 1, in a first scan of the 27 points. The present amplifiers therefore take the zero resistor's bias from the tail's selection, so that its conductance is 40 x ratio x IREF / UT in AP (V7's 160 x IREF / UT at ratio 4) and 20 x ratio x IREF / UT in AN. At ratio 1 the P loop then keeps 66.7 degrees at ss -20 °C 0.72 V and 69.4 degrees at ss 27 °C 0.72 V (first L4 run, below). The programming table raises AP's ratio at tt 27 °C from 2 to 4, and every other ratio is unchanged.
+
+A first run of L4 and a `signoff run` were made with AP's reference drain at 2.7 x IREF / UT. The signoff run met every row it had met before but one: the generator's inv_1 output at tt -20 °C 0.72 V on the schematic, which moved from -7.80 mV to -10.65 mV. At that point the P loop holds DP 22 mV below DPREF on the schematic island, and a lower reference conductance lets the reference array's leakage lift DPREF and DP with it. The op deck of that signoff point, rerun with AP's reference at 2.7, 2.0 and 1.6 x IREF / UT, gives -10.65, -8.98 and -6.88 mV. At tt 27 °C on the extracted island 2.0 x IREF / UT gives a 10% P step of 44.4, 47.2 and 48.2 us and a P release of 78.3, 91.7 and 144.5 us at the three supplies, against 48.5 to 55.5 and 53.3, 85.1 and 144.4 us at 2.7. The present AP takes 2.0 x IREF / UT, and run L4 below is on it.
+
+Runs A1 to A3 were repeated at 0.72 V on the revision with AP's reference drain at 2.7 x IREF / UT. Run A3 gives AP's transconductance 5.7 degrees of lag at 12.6 kHz (AN 6.5) and D1 its -45 degrees at 126 kHz (AN 112 kHz). Run A1 gives DPREF 5.55 nS against DP's 6.23 nS (poles 11.5 and 13.3 kHz), and DNREF 8.30 nS against DN's 7.72 nS. Run A2 gives the P loop 15.6 kHz and 64.6 degrees as built and 18.6 kHz and 78.6 degrees with an ideal transconductor, so about 14 degrees are still the amplifier's.
+
+None of the measures of this revision reduces the drain capacitance or moves the zero with the drain pole. The zero now moves with gm, and the reference drain's conductance with IREF, as before. The four cold rows were run with them in L4 (section 13).
+
+## 12 Run L4
+
+Run L4 repeats L3 on the present amplifiers. The command was `tclsh study/loops/run.tcl build/loops/l4 build/extracted/portil_island.spice build/extracted/portil_prep.spice build/extracted/portil_nrep.spice --releases 2e-3`, six points at a time, from a checkout of this commit's designs whose limit cells were those of run B2. The step's transient starts its operating point from the loops bench's bulks and drains (`.nodeset` of VBULKP, VBULKN, DP, DN, DPREF and DNREF), where L3 gave only the bulks. Each transient writes every node voltage, and the driver runs the device-voltage check (`checks/voltage.tcl`) over every instant of it. The tables below are the driver's `tables.md`.
+
+| Point | Vout error (mV) | inv_1 (%) | inv_4 (%) | VDD (uA) | VDDBB (uA) | VSSBB (uA) | VBULKP (V) | VBULKN (V) | Junction (%) | P fc (Hz) | P pm | N fc (Hz) | N pm | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_-20_0.72 | -1.01 | 0.15 | 0.15 | 0.0001 | 0.0005 | 0.0003 | 0.659 | -0.632 | 0.010 | 111.9 | 85.8 | 252.7 | 75.6 | none |
+| tt_-20_0.8 | -1.16 | 0.19 | 0.19 | 0.0001 | 0.0005 | 0.0003 | 0.924 | -0.994 | 0.018 | 94.36 | 90.6 | 184.6 | 82.4 | none |
+| tt_-20_0.88 | -1.59 | 0.28 | 0.28 | 0.0001 | 0.0005 | 0.0003 | 1.223 | -1.525 | 0.051 | 78.86 | 94.4 | 109.7 | 89.4 | none |
+| tt_27_0.72 | -0.30 | 0.00 | 0.00 | 0.0074 | 0.0594 | 0.0247 | 0.669 | -0.295 | 0.005 | 1.56e+04 | 64.6 | 2.231e+04 | 66.1 | none |
+| tt_27_0.8 | -0.29 | 0.00 | 0.00 | 0.0074 | 0.0593 | 0.0247 | 0.940 | -0.558 | 0.002 | 1.421e+04 | 66.6 | 1.836e+04 | 71.8 | none |
+| tt_27_0.88 | -0.32 | 0.01 | 0.02 | 0.0074 | 0.0592 | 0.0246 | 1.243 | -0.902 | 0.002 | 1.297e+04 | 68.5 | 1.391e+04 | 78.7 | none |
+| tt_110_0.72 | 1.45 | -0.46 | -0.02 | 0.0617 | 0.4728 | 0.1945 | 1.407 | -0.590 | 0.783 | 6.835e+04 | 77.9 | 1.015e+05 | 77.8 | none |
+| tt_110_0.8 | 1.29 | -0.44 | -0.01 | 0.0628 | 0.4719 | 0.1941 | 1.763 | -0.928 | 0.783 | 6.39e+04 | 79.2 | 7.752e+04 | 83.2 | none |
+| tt_110_0.88 | 0.95 | -0.38 | 0.05 | 0.0641 | 0.4711 | 0.1937 | 2.146 | -1.387 | 0.782 | 5.999e+04 | 80.2 | 5.238e+04 | 88.1 | none |
+| ss_-20_0.72 | -6.11 | 0.81 | 0.80 | 0.0000 | 0.0001 | 0.0000 | 0.653 | -0.766 | 0.110 | 15.44 | 66.7 | 25.29 | 74.2 | none |
+| ss_-20_0.8 | -7.40 | 0.82 | 0.82 | 0.0000 | 0.0001 | 0.0000 | 0.891 | -1.124 | 0.134 | 13.94 | 70.6 | 19.11 | 80.1 | none |
+| ss_-20_0.88 | -10.17 | 1.00 | 1.01 | 0.0000 | 0.0001 | 0.0000 | 1.156 | -1.617 | 0.405 | 12.47 | 74.7 | 12.53 | 86.2 | inv1_vout_error_mv |
+| ss_27_0.72 | -0.35 | 0.07 | 0.05 | 0.0009 | 0.0056 | 0.0033 | 0.663 | -0.456 | 0.052 | 1314 | 69.4 | 2824 | 67.6 | none |
+| ss_27_0.8 | -0.32 | 0.03 | 0.03 | 0.0009 | 0.0056 | 0.0033 | 0.908 | -0.730 | 0.012 | 1191 | 73.1 | 2343 | 73.0 | none |
+| ss_27_0.88 | -0.40 | 0.04 | 0.04 | 0.0009 | 0.0056 | 0.0032 | 1.178 | -1.081 | 0.015 | 1071 | 76.8 | 1815 | 79.3 | none |
+| ss_110_0.72 | 1.80 | -0.34 | -0.03 | 0.0808 | 0.4458 | 0.2593 | 0.865 | -0.257 | 0.562 | 6.145e+04 | 82.2 | 1.865e+05 | 64.3 | none |
+| ss_110_0.8 | 1.73 | -0.35 | -0.04 | 0.0812 | 0.4452 | 0.2589 | 1.140 | -0.488 | 0.580 | 5.54e+04 | 85.2 | 1.62e+05 | 68.7 | none |
+| ss_110_0.88 | 1.57 | -0.34 | -0.03 | 0.0816 | 0.4446 | 0.2584 | 1.440 | -0.772 | 0.580 | 4.975e+04 | 87.8 | 1.351e+05 | 73.8 | none |
+| ff_-20_0.72 | -0.50 | 0.00 | 0.00 | 0.0010 | 0.0087 | 0.0036 | 0.670 | -0.475 | 0.001 | 1936 | 86.4 | 3277 | 74.5 | none |
+| ff_-20_0.8 | -0.49 | 0.02 | 0.02 | 0.0010 | 0.0087 | 0.0036 | 0.984 | -0.825 | 0.002 | 1628 | 88.8 | 2312 | 81.1 | none |
+| ff_-20_0.88 | -0.57 | 0.08 | 0.08 | 0.0010 | 0.0087 | 0.0036 | 1.346 | -1.383 | 0.005 | 1382 | 90.6 | 1228 | 89.4 | none |
+| ff_27_0.72 | -0.21 | 0.00 | 0.00 | 0.0677 | 0.5216 | 0.2182 | 0.683 | -0.124 | 0.000 | 8.014e+04 | 88.5 | 1.963e+05 | 70.0 | none |
+| ff_27_0.8 | -0.19 | 0.00 | 0.00 | 0.0678 | 0.5208 | 0.2178 | 1.003 | -0.367 | 0.000 | 6.885e+04 | 90.1 | 1.635e+05 | 73.7 | none |
+| ff_27_0.88 | -0.18 | 0.01 | 0.01 | 0.0679 | 0.5200 | 0.2174 | 1.365 | -0.685 | 0.000 | 6.001e+04 | 91.2 | 1.282e+05 | 78.0 | none |
+| ff_110_0.72 | 0.67 | 0.05 | 0.15 | 0.2842 | 2.0685 | 0.8575 | 1.685 | -0.466 | 0.171 | 1.545e+05 | 95.3 | 4.135e+05 | 84.2 | none |
+| ff_110_0.8 | 0.70 | 0.03 | 0.13 | 0.2881 | 2.0657 | 0.8562 | 2.098 | -0.810 | 0.171 | 1.459e+05 | 95.3 | 2.976e+05 | 87.8 | none |
+| ff_110_0.88 | 0.62 | 0.07 | 0.17 | 0.2925 | 2.0628 | 0.8546 | 2.535 | -1.322 | 0.171 | 1.393e+05 | 95.3 | 1.787e+05 | 91.6 | none |
+
+Points met: 26 of 27. Whole rows met: 8 of 9.
+
+| Point | Step P (us) | Step N (us) | Linear (us) | Release P (us) | Release N (us) | Peak P (nA) | Peak N (nA) |
+|---|---|---|---|---|---|---|---|
+| tt_-20_0.72 | unsettled | unsettled | 7113 | unsettled | unsettled | 0.3056 | 0.6832 |
+| tt_-20_0.8 | unsettled | unsettled | 8434 | unsettled | unsettled | 1.457 | 0.9328 |
+| tt_-20_0.88 | unsettled | unsettled | 10090.0 | unsettled | unsettled | 8.885 | 2.234 |
+| tt_27_0.72 | 48.46 | 29.02 | 51.02 | 53.31 | 28.07 | 9.94 | 47.76 |
+| tt_27_0.8 | 52.32 | 37.24 | 55.99 | 85.06 | 33.15 | 17.36 | 49.18 |
+| tt_27_0.88 | 55.46 | 54.57 | 61.37 | 144.4 | 55.02 | 29.9 | 50.63 |
+| tt_110_0.72 | 9.388 | 7.958 | 11.64 | 31.32 | 23.73 | 154.1 | 384.6 |
+| tt_110_0.8 | 10.59 | 10.49 | 12.45 | 39.72 | 29.26 | 154.7 | 388.7 |
+| tt_110_0.88 | 12.09 | 15.18 | 15.19 | 48.9 | 21.87 | 157.7 | 390.6 |
+| ss_-20_0.72 | unsettled | unsettled | 51560.0 | unsettled | unsettled | 0.1974 | 0.646 |
+| ss_-20_0.8 | unsettled | unsettled | 57080.0 | unsettled | unsettled | 0.5921 | 0.3851 |
+| ss_-20_0.88 | unsettled | unsettled | 63800.0 | unsettled | unsettled | 3.085 | 0.6341 |
+| ss_27_0.72 | 955.9 | 230.3 | 605.7 | 785.9 | 252 | 0.5978 | 7.207 |
+| ss_27_0.8 | 1035 | 308.6 | 668.2 | 1602 | 289.8 | 2.516 | 7.409 |
+| ss_27_0.88 | 1126 | 424.4 | 742.9 | unsettled | 353.5 | 10.32 | 8.762 |
+| ss_110_0.72 | 19.86 | 4.34 | 12.95 | 29.91 | 5.235 | 112.9 | 591.6 |
+| ss_110_0.8 | 21.35 | 4.482 | 14.37 | 46.18 | 27.97 | 129 | 601.3 |
+| ss_110_0.88 | 22.97 | 5.4 | 16 | 59.63 | 47.88 | 139.3 | 606.3 |
+| ff_-20_0.72 | 494.6 | 276.2 | 411.1 | 237.1 | 231.1 | 1.881 | 6.079 |
+| ff_-20_0.8 | unsettled | 523.3 | 488.8 | unsettled | unsettled | 6.877 | 6.865 |
+| ff_-20_0.88 | 698.3 | 658.4 | 648.3 | 1645 | 491.3 | 21.63 | 8.283 |
+| ff_27_0.72 | 11.17 | 4.475 | 9.93 | 8.973 | 5.955 | 53.33 | 379.5 |
+| ff_27_0.8 | 12.77 | 5.156 | 11.56 | 20.26 | 5.895 | 139.4 | 384.9 |
+| ff_27_0.88 | 14.52 | 6.695 | 13.26 | 26.38 | 12.76 | 171.8 | 391.9 |
+| ff_110_0.72 | 5.754 | 2.882 | 5.152 | 10.67 | 6.191 | 760.1 | 1508 |
+| ff_110_0.8 | 6.02 | 3.171 | 5.453 | 12.57 | 7.957 | 746.8 | 1530 |
+| ff_110_0.88 | 6.271 | 4.497 | 5.712 | 14.56 | 10.07 | 731.1 | 1541 |
+
+| Point | Mode | Length (us) | Over P (mV) | Passes P | Over N (mV) | Passes N | VBULKP (V) | VBULKN (V) | DP (V) | DN (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_-20_0.72 | release | 2000 | 1.5 | 1 | 0.0 | 0 | 0.657 to 0.720 | -0.549 to 0.002 | 0.300 to 0.333 | 0.213 to 0.308 |
+| tt_-20_0.72 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 0.651 to 0.659 | -0.632 to -0.613 | 0.324 to 0.360 | 0.358 to 0.378 |
+| tt_-20_0.8 | release | 2000 | 0.0 | 0 | 513.8 | 1 | 0.789 to 0.800 | -0.561 to 0.003 | 0.464 to 0.470 | 0.219 to 0.305 |
+| tt_-20_0.8 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 0.432 to 0.499 | -0.173 to -0.057 | 0.613 to 0.796 | 0.000 to 0.138 |
+| tt_-20_0.88 | release | 2000 | 0.0 | 0 | 0.0 | 0 | 0.868 to 0.883 | -0.565 to 0.002 | 0.558 to 0.563 | 0.224 to 0.310 |
+| tt_-20_0.88 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 1.215 to 1.223 | -1.525 to -1.495 | 0.401 to 0.441 | 0.437 to 0.460 |
+| tt_27_0.72 | release | 2000 | 1.1 | 1 | 56.6 | 1 | 0.668 to 0.720 | -0.351 to -0.000 | 0.281 to 0.366 | 0.242 to 0.391 |
+| tt_27_0.72 | step | 2000 | 0.9 | 1 | 0.0 | 0 | 0.654 to 0.669 | -0.295 to -0.276 | 0.330 to 0.360 | 0.360 to 0.384 |
+| tt_27_0.8 | release | 2000 | 10.9 | 2 | 40.4 | 1 | 0.796 to 0.951 | -0.598 to -0.000 | 0.400 to 0.509 | 0.245 to 0.413 |
+| tt_27_0.8 | step | 2000 | 0.8 | 1 | 0.0 | 0 | 0.923 to 0.940 | -0.558 to -0.535 | 0.368 to 0.400 | 0.400 to 0.426 |
+| tt_27_0.88 | release | 2000 | 0.3 | 0 | 14.4 | 2 | 0.875 to 1.244 | -0.917 to -0.000 | 0.440 to 0.595 | 0.245 to 0.445 |
+| tt_27_0.88 | step | 2000 | 0.6 | 1 | 0.0 | 0 | 1.224 to 1.243 | -0.902 to -0.872 | 0.406 to 0.440 | 0.440 to 0.467 |
+| tt_110_0.72 | release | 1000 | 0.0 | 0 | 6.3 | 2 | 0.717 to 1.407 | -0.596 to -0.002 | 0.369 to 0.621 | 0.178 to 0.365 |
+| tt_110_0.72 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 1.382 to 1.407 | -0.590 to -0.561 | 0.329 to 0.369 | 0.355 to 0.387 |
+| tt_110_0.8 | release | 1000 | 0.0 | 0 | 6.7 | 0 | 0.796 to 1.763 | -0.935 to -0.002 | 0.409 to 0.729 | 0.176 to 0.404 |
+| tt_110_0.8 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 1.735 to 1.763 | -0.928 to -0.891 | 0.368 to 0.409 | 0.395 to 0.429 |
+| tt_110_0.88 | release | 1000 | 0.0 | 0 | 5.7 | 0 | 0.876 to 2.146 | -1.393 to -0.002 | 0.449 to 0.833 | 0.170 to 0.439 |
+| tt_110_0.88 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 2.115 to 2.146 | -1.387 to -1.336 | 0.407 to 0.449 | 0.435 to 0.470 |
+| ss_-20_0.72 | release | 2000 | 0.0 | 0 | 0.0 | 0 | 0.691 to 0.720 | -0.103 to 0.006 | 0.296 to 0.304 | 0.186 to 0.206 |
+| ss_-20_0.72 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 0.653 to 0.653 | -0.766 to -0.763 | 0.348 to 0.359 | 0.348 to 0.360 |
+| ss_-20_0.8 | release | 2000 | 0.0 | 0 | 63.6 | 1 | 0.788 to 0.800 | -0.101 to 0.004 | 0.464 to 0.472 | 0.195 to 0.214 |
+| ss_-20_0.8 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 0.472 to 0.540 | -0.085 to -0.069 | 0.604 to 0.794 | -0.000 to 0.001 |
+| ss_-20_0.88 | release | 2000 | 0.0 | 0 | 0.0 | 0 | 0.867 to 0.880 | -0.101 to 0.002 | 0.560 to 0.566 | 0.202 to 0.222 |
+| ss_-20_0.88 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 1.156 to 1.156 | -1.617 to -1.615 | 0.435 to 0.446 | 0.420 to 0.432 |
+| ss_27_0.72 | release | 2000 | 3.4 | 2 | 77.4 | 1 | 0.660 to 0.720 | -0.533 to 0.002 | 0.280 to 0.360 | 0.211 to 0.413 |
+| ss_27_0.72 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 0.651 to 0.664 | -0.456 to -0.437 | 0.313 to 0.360 | 0.359 to 0.383 |
+| ss_27_0.8 | release | 2000 | 20.6 | 4 | 67.5 | 1 | 0.788 to 0.928 | -0.798 to 0.001 | 0.379 to 0.570 | 0.217 to 0.436 |
+| ss_27_0.8 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 0.894 to 0.908 | -0.730 to -0.707 | 0.351 to 0.400 | 0.399 to 0.424 |
+| ss_27_0.88 | release | 2000 | 23.0 | 4 | 50.7 | 1 | 0.868 to 1.201 | -1.132 to 0.000 | 0.406 to 0.804 | 0.220 to 0.459 |
+| ss_27_0.88 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 1.162 to 1.178 | -1.081 to -1.051 | 0.388 to 0.440 | 0.439 to 0.465 |
+| ss_110_0.72 | release | 1000 | 81.8 | 4 | 81.6 | 1 | 0.718 to 0.946 | -0.338 to -0.004 | 0.295 to 0.584 | 0.223 to 0.417 |
+| ss_110_0.72 | step | 1000 | 0.0 | 0 | 0.7 | 2 | 0.845 to 0.865 | -0.257 to -0.234 | 0.308 to 0.370 | 0.356 to 0.387 |
+| ss_110_0.8 | release | 1000 | 159.0 | 4 | 57.9 | 5 | 0.796 to 1.299 | -0.546 to -0.004 | 0.242 to 0.754 | 0.221 to 0.428 |
+| ss_110_0.8 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 1.118 to 1.140 | -0.488 to -0.463 | 0.345 to 0.410 | 0.396 to 0.428 |
+| ss_110_0.88 | release | 1000 | 169.1 | 6 | 60.4 | 5 | 0.876 to 1.609 | -0.833 to -0.004 | 0.282 to 0.838 | 0.216 to 0.460 |
+| ss_110_0.88 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 1.416 to 1.440 | -0.772 to -0.741 | 0.382 to 0.450 | 0.436 to 0.470 |
+| ff_-20_0.72 | release | 2000 | 3.0 | 2 | 11.8 | 2 | 0.667 to 0.720 | -0.487 to 0.001 | 0.298 to 0.361 | 0.239 to 0.364 |
+| ff_-20_0.72 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 0.656 to 0.670 | -0.475 to -0.455 | 0.339 to 0.359 | 0.359 to 0.381 |
+| ff_-20_0.8 | release | 2000 | 0.0 | 0 | 809.6 | 1 | 0.796 to 0.984 | -0.825 to 0.000 | 0.400 to 0.491 | 0.244 to 0.404 |
+| ff_-20_0.8 | step | 2000 | 0.0 | 0 | 1.0 | 0 | 0.410 to 0.960 | -0.798 to -0.007 | 0.420 to 0.797 | 0.002 to 0.400 |
+| ff_-20_0.88 | release | 2000 | 0.0 | 0 | 0.0 | 0 | 0.875 to 1.345 | -1.383 to 0.001 | 0.443 to 0.569 | 0.245 to 0.441 |
+| ff_-20_0.88 | step | 2000 | 0.0 | 0 | 0.0 | 0 | 1.327 to 1.346 | -1.383 to -1.336 | 0.418 to 0.440 | 0.439 to 0.464 |
+| ff_27_0.72 | release | 1000 | 3.6 | 2 | 60.5 | 1 | 0.680 to 0.720 | -0.185 to -0.002 | 0.285 to 0.360 | 0.277 to 0.409 |
+| ff_27_0.72 | step | 1000 | 0.0 | 0 | 0.2 | 2 | 0.665 to 0.683 | -0.124 to -0.106 | 0.335 to 0.360 | 0.360 to 0.385 |
+| ff_27_0.8 | release | 1000 | 0.0 | 0 | 6.2 | 2 | 0.796 to 1.003 | -0.373 to -0.002 | 0.400 to 0.503 | 0.276 to 0.404 |
+| ff_27_0.8 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 0.981 to 1.003 | -0.367 to -0.345 | 0.373 to 0.400 | 0.400 to 0.426 |
+| ff_27_0.88 | release | 1000 | 0.0 | 0 | 6.2 | 0 | 0.875 to 1.365 | -0.691 to -0.002 | 0.440 to 0.611 | 0.269 to 0.446 |
+| ff_27_0.88 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 1.340 to 1.365 | -0.685 to -0.656 | 0.412 to 0.440 | 0.440 to 0.468 |
+| ff_110_0.72 | release | 1000 | 0.0 | 0 | 7.5 | 3 | 0.719 to 1.685 | -0.474 to -0.008 | 0.362 to 0.667 | 0.205 to 0.368 |
+| ff_110_0.72 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 1.654 to 1.685 | -0.466 to -0.436 | 0.331 to 0.362 | 0.358 to 0.388 |
+| ff_110_0.8 | release | 1000 | 0.0 | 0 | 7.6 | 0 | 0.798 to 2.098 | -0.818 to -0.008 | 0.402 to 0.767 | 0.197 to 0.407 |
+| ff_110_0.8 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 2.065 to 2.098 | -0.810 to -0.769 | 0.370 to 0.402 | 0.399 to 0.432 |
+| ff_110_0.88 | release | 1000 | 0.0 | 0 | 5.2 | 0 | 0.878 to 2.535 | -1.327 to -0.008 | 0.442 to 0.858 | 0.184 to 0.442 |
+| ff_110_0.88 | step | 1000 | 0.0 | 0 | 0.0 | 0 | 2.499 to 2.531 | -1.321 to -1.260 | 0.414 to 0.447 | 0.438 to 0.474 |
+
+| Point | Window P (%) | Window N (%) | DPREF after (mV) | DPREF end (mV) | DPREF within 1 mV (us) | DNREF after (mV) | DNREF end (mV) | DNREF within 1 mV (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt_-20_0.72 | 0.0055 | 0.0059 | -9.7 | -5.6 | 479.8 | -24.2 | -22.3 | 1124 |
+| tt_-20_0.8 | 0.0056 | 0.0062 | -12.0 | -12.0 | 565.6 | -23.9 | -22.8 | 651.6 |
+| tt_-20_0.88 | 0.0056 | 0.0066 | -13.1 | -13.1 | 537.5 | -23.8 | -23.0 | 80 |
+| tt_27_0.72 | 0.00014 | 0.00014 | 6.0 | 0.0 | 89.77 | 4.2 | -0.0 | 133.8 |
+| tt_27_0.8 | 0.00014 | 0.00014 | 6.8 | 0.0 | 186.8 | 4.3 | -0.0 | 150.8 |
+| tt_27_0.88 | 0.00013 | 0.00013 | 6.7 | 0.0 | 257.4 | 5.1 | -0.0 | 171.4 |
+| tt_110_0.72 | 0.0046 | 0.0066 | 14.2 | 7.3 | 42.55 | -5.2 | -3.4 | 25.07 |
+| tt_110_0.8 | 0.0045 | 0.0064 | 18.0 | 7.3 | 50.36 | -6.2 | -3.3 | 30.55 |
+| tt_110_0.88 | 0.0044 | 0.0064 | 19.8 | 7.3 | 59.19 | -5.8 | -3.3 | 38.67 |
+| ss_-20_0.72 | 0.052 | 0.083 | -9.6 | -9.2 | 367.9 | -28.4 | -28.4 | 1334 |
+| ss_-20_0.8 | 0.049 | 0.097 | -9.3 | -9.3 | 442.5 | -28.0 | -28.0 | 1339 |
+| ss_-20_0.88 | 0.045 | 0.12 | -9.7 | -9.7 | 430.7 | -27.8 | -27.8 | 1315 |
+| ss_27_0.72 | 0.0006 | 0.00061 | 3.7 | 0.1 | 934.2 | 7.6 | -0.1 | 1054 |
+| ss_27_0.8 | 0.00057 | 0.00059 | 6.8 | 6.3 | 1602 | 6.4 | -0.1 | 1198 |
+| ss_27_0.88 | 0.00057 | 0.00059 | 23.8 | -12.9 | 1954 | 4.4 | -0.6 | 1694 |
+| ss_110_0.72 | 0.0011 | 0.0015 | 7.9 | 5.5 | 31.82 | -2.8 | -2.7 | 16.81 |
+| ss_110_0.8 | 0.0011 | 0.0014 | 6.1 | 5.4 | 46.18 | -2.8 | -2.6 | 27.97 |
+| ss_110_0.88 | 0.001 | 0.0014 | 11.3 | 5.4 | 64.22 | -2.6 | -2.5 | 50.35 |
+| ff_-20_0.72 | 0.0005 | 0.0005 | 0.2 | 0.0 | 237.1 | 4.4 | -0.0 | 894.6 |
+| ff_-20_0.8 | 0.00051 | 0.00052 | 22.0 | 0.1 | 1284 | -21.3 | -0.1 | 1034 |
+| ff_-20_0.88 | 0.00052 | 0.00054 | 8.3 | 1.1 | 1901 | -17.0 | -0.1 | 1215 |
+| ff_27_0.72 | 5e-05 | 5.1e-05 | -0.2 | 0.0 | 8.973 | 4.0 | -0.0 | 16.44 |
+| ff_27_0.8 | 4.9e-05 | 5e-05 | 1.5 | 0.0 | 20.97 | 4.1 | -0.0 | 18.97 |
+| ff_27_0.88 | 4.8e-05 | 4.9e-05 | 6.5 | 0.0 | 30.69 | 4.7 | -0.0 | 20.69 |
+| ff_110_0.72 | 0.0046 | 0.0051 | 3.0 | 1.7 | 11.13 | 2.2 | -1.0 | 6.689 |
+| ff_110_0.8 | 0.0046 | 0.005 | 3.3 | 1.7 | 13.86 | -4.0 | -0.8 | 8.234 |
+| ff_110_0.88 | 0.0045 | 0.005 | 3.8 | 1.6 | 15.28 | -3.4 | -0.8 | 10.37 |
+
+| Point | Mode | Pairs over | Thin terminal margin (V) | Thin body margin (V) | Thick gate margin (V) | Thick drain margin (V) |
+|---|---|---|---|---|---|---|
+| tt_-20_0.72 | release | 1058 | 1.229 (xh.xin vds, 20.01 us) | -0.057 (xp.xa.xku vbs, 20.02 us) | 1.837 (xn.xa.xl.xrg vgs, 21.73 us) | 2.973 (xh.xlp1a vds, 20.08 us) |
+| tt_-20_0.72 | step | 0 | 0.820 (xn.xa.xks vds, 327.30 us) | 0.031 (xi.x2 vbs, 2000.00 us) | 2.200 (xn.xa.xlu vgs, 455.30 us) | 5.200 (xn.xa.xl.xrs vds, 1697.30 us) |
+| tt_-20_0.8 | release | 6 | 1.149 (xh.xin vds, 20.01 us) | 0.089 (xi.x2 vbs, 81.60 us) | 1.837 (xn.xa.xl.xrg vgs, 21.63 us) | -5.122 (xh.xlp1a vds, 20.03 us) |
+| tt_-20_0.8 | step | 136498 | 1.150 (xh.xip vgd, 0.01 us) | -0.268 (xi.x143 vbs, 1415.30 us) | 2.200 (xh.xlp1b vgs, 0.00 us) | 5.160 (xn.xa.xke3 vds, 1475.30 us) |
+| tt_-20_0.88 | release | 19 | 1.069 (xh.xin vds, 20.01 us) | 0.088 (xi.x2 vbs, 79.52 us) | 1.837 (xn.xa.xl.xrg vgs, 21.60 us) | -11.503 (xh.xlp1a vds, 20.02 us) |
+| tt_-20_0.88 | step | 0 | 0.634 (xn.xa.xks vds, 359.30 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.120 (xn.xa.xl.xrc vgs, 2000.00 us) | 5.200 (xn.xa.xl.xrs vds, 2000.00 us) |
+| tt_27_0.72 | release | 85 | 0.658 (xn.xa.xku vgd, 151.77 us) | -0.178 (xp.xa.xku vbs, 20.02 us) | 1.847 (xn.xa.xl.xrg vgs, 20.00 us) | -4.990 (xh.xlp1a vds, 20.04 us) |
+| tt_27_0.72 | step | 0 | 0.765 (xn.xa.xks vds, 25.30 us) | 0.034 (xi.x2 vbs, 49.30 us) | 2.075 (xn.xa.xl.xrg vgs, 49.30 us) | 5.200 (xn.xa.xl.xrs vds, 55.30 us) |
+| tt_27_0.8 | release | 43 | 0.571 (xn.xa.xku vgd, 168.77 us) | -0.100 (xp.xa.xku vbs, 110.77 us) | 1.847 (xn.xa.xl.xrg vgs, 21.31 us) | -9.643 (xh.xlp1a vds, 20.02 us) |
+| tt_27_0.8 | step | 0 | 0.671 (xn.xa.xks vds, 25.30 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.200 (xh.xlp1a vgs, 27.30 us) | 5.200 (xn.xa.xl.xrs vds, 57.30 us) |
+| tt_27_0.88 | release | 33 | 0.485 (xn.xa.xku vgd, 191.43 us) | -0.022 (xp.xa.xku vbs, 169.43 us) | 1.847 (xn.xa.xl.xrg vgs, 21.44 us) | -16.104 (xh.xlp1a vds, 20.02 us) |
+| tt_27_0.88 | step | 0 | 0.578 (xn.xa.xks vds, 25.30 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.120 (xn.xa.xl.xrc vgs, 839.30 us) | 5.200 (xn.xa.xl.xrs vds, 839.30 us) |
+| tt_110_0.72 | release | 17 | 0.752 (xn.xa.xku vgd, 35.68 us) | 0.020 (xp.xa.xku vbs, 33.03 us) | 1.982 (xn.xa.xl.xrg vgs, 11.76 us) | -11.270 (xh.xlp1a vds, 10.01 us) |
+| tt_110_0.72 | step | 0 | 0.797 (xn.xa.xks vds, 10.83 us) | 0.045 (xp.xa.xku vbs, 14.65 us) | 2.200 (xh.xlp1a vgs, 10.83 us) | 5.200 (xn.xa.xl.xrs vds, 19.65 us) |
+| tt_110_0.8 | release | 24 | 0.702 (xn.xa.xku vgd, 40.85 us) | 0.005 (xp.xa.xku vbs, 38.01 us) | 1.982 (xn.xa.xl.xrg vgs, 11.63 us) | -16.968 (xh.xlp1a vds, 10.01 us) |
+| tt_110_0.8 | step | 0 | 0.703 (xn.xa.xks vds, 10.83 us) | 0.062 (xp.xa.xku vbs, 14.65 us) | 2.200 (xh.xlp1a vgs, 10.83 us) | 5.200 (xn.xa.xl.xrs vds, 20.65 us) |
+| tt_110_0.88 | release | 32 | 0.611 (xn.xa.xks vds, 49.48 us) | 0.018 (xp.xa.xku vbs, 46.04 us) | 1.982 (xn.xa.xl.xrg vgs, 11.92 us) | -22.023 (xh.xlp1a vds, 10.01 us) |
+| tt_110_0.88 | step | 0 | 0.609 (xn.xa.xks vds, 10.83 us) | 0.079 (xp.xa.xku vbs, 14.65 us) | 2.120 (xn.xa.xl.xrc vgs, 53.65 us) | 5.200 (xn.xa.xl.xrs vds, 51.65 us) |
+| ss_-20_0.72 | release | 0 | 1.229 (xh.xin vds, 20.01 us) | 0.008 (xp.xa.xku vbs, 20.02 us) | 1.843 (xn.xa.xl.xrg vgs, 22.38 us) | 5.200 (xn.xa.xke3 vds, 22.11 us) |
+| ss_-20_0.72 | step | 0 | 0.864 (xn.xa.xks vds, 2000.00 us) | 0.033 (xi.x2 vbs, 1023.30 us) | 2.200 (xp.xa.xlu vgs, 47.30 us) | 5.200 (xn.xa.xl.xrs vds, 0.04 us) |
+| ss_-20_0.8 | release | 1 | 1.149 (xh.xin vds, 20.01 us) | 0.088 (xi.x2 vbs, 674.51 us) | 1.843 (xn.xa.xl.xrg vgs, 21.99 us) | -0.520 (xh.xlp1a vds, 20.06 us) |
+| ss_-20_0.8 | step | 136839 | 1.150 (xn.xa.xkli vds, 31.30 us) | -0.228 (xi.x143 vbs, 1891.30 us) | 2.200 (xh.xlp1b vgs, 0.00 us) | 5.200 (xn.xa.xl.xrs vds, 0.02 us) |
+| ss_-20_0.88 | release | 11 | 1.069 (xh.xin vds, 20.01 us) | 0.087 (xi.x2 vbs, 634.68 us) | 1.844 (xn.xa.xl.xrg vgs, 21.94 us) | -6.812 (xh.xlp1a vds, 20.03 us) |
+| ss_-20_0.88 | step | 0 | 0.677 (xn.xa.xks vds, 2000.00 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.120 (xn.xa.xl.xrc vgs, 20.00 us) | 5.200 (xn.xa.xl.xrs vds, 20.00 us) |
+| ss_27_0.72 | release | 256 | 0.756 (xn.xa.xku vgd, 1036.18 us) | -0.148 (xp.xa.xku vbs, 20.02 us) | 1.859 (xn.xa.xl.xrg vgs, 22.11 us) | -0.478 (xh.xlp1a vds, 20.07 us) |
+| ss_27_0.72 | step | 0 | 0.809 (xn.xa.xks vds, 55.30 us) | 0.031 (xi.x2 vbs, 2000.00 us) | 2.200 (xn.xa.xlu vgs, 71.30 us) | 5.200 (xn.xa.xl.xrs vds, 219.30 us) |
+| ss_27_0.8 | release | 361 | 0.669 (xn.xa.xku vgd, 1175.74 us) | -0.308 (xp.xa.xku vbs, 1121.74 us) | 1.859 (xn.xa.xl.xrg vgs, 21.99 us) | -5.992 (xh.xlp1a vds, 20.03 us) |
+| ss_27_0.8 | step | 0 | 0.715 (xn.xa.xks vds, 55.30 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.200 (xn.xa.xlu vgs, 2000.00 us) | 5.200 (xn.xa.xl.xrs vds, 1599.30 us) |
+| ss_27_0.88 | release | 191 | 0.583 (xn.xa.xku vgd, 1336.25 us) | -0.317 (xp.xa.xku vbs, 1604.25 us) | 1.859 (xn.xa.xl.xrg vgs, 22.06 us) | -10.818 (xh.xlp1a vds, 20.02 us) |
+| ss_27_0.88 | step | 0 | 0.621 (xn.xa.xks vds, 57.30 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.120 (xn.xa.xl.xrc vgs, 1887.30 us) | 5.200 (xn.xa.xl.xrs vds, 1887.30 us) |
+| ss_110_0.72 | release | 25 | 0.713 (xn.xa.xku vgd, 29.82 us) | -0.477 (xp.xa.xku vbs, 26.81 us) | 1.928 (xn.xa.xl.xrg vgs, 11.22 us) | -8.111 (xh.xlp1a vds, 10.02 us) |
+| ss_110_0.72 | step | 0 | 0.762 (xn.xa.xks vds, 10.42 us) | 0.067 (xp.xa.xku vbs, 14.62 us) | 2.118 (xn.xa.xl.xrg vgs, 14.62 us) | 5.200 (xn.xa.xl.xrs vds, 15.62 us) |
+| ss_110_0.8 | release | 27 | 0.485 (xn.xa.xku vgd, 29.03 us) | -0.499 (xp.xa.xku vbs, 31.54 us) | 1.928 (xn.xa.xl.xrg vgs, 12.01 us) | -12.538 (xh.xlp1a vds, 10.01 us) |
+| ss_110_0.8 | step | 0 | 0.667 (xn.xa.xks vds, 10.42 us) | 0.085 (xp.xa.xku vbs, 14.65 us) | 2.200 (xh.xlp1a vgs, 11.65 us) | 5.200 (xn.xa.xl.xrs vds, 15.65 us) |
+| ss_110_0.88 | release | 46 | 0.487 (xn.xa.xku vgd, 38.76 us) | -0.556 (xp.xa.xku vbs, 33.88 us) | 1.928 (xn.xa.xl.xrg vgs, 11.84 us) | -17.223 (xh.xlp1a vds, 10.01 us) |
+| ss_110_0.88 | step | 0 | 0.573 (xn.xa.xks vds, 10.83 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.120 (xn.xa.xl.xrc vgs, 16.65 us) | 5.200 (xn.xa.xl.xrs vds, 16.65 us) |
+| ff_-20_0.72 | release | 163 | 0.723 (xn.xa.xku vgd, 876.63 us) | -0.147 (xp.xa.xku vbs, 20.02 us) | 1.822 (xn.xa.xl.xrg vgs, 21.34 us) | 2.024 (xh.xlp1a vds, 20.04 us) |
+| ff_-20_0.72 | step | 0 | 0.774 (xn.xa.xks vds, 43.30 us) | 0.036 (xi.x2 vbs, 1747.30 us) | 2.199 (xn.xa.xl.xrg vgs, 2000.00 us) | 5.200 (xn.xa.xl.xrs vds, 1929.30 us) |
+| ff_-20_0.8 | release | 136 | 0.637 (xn.xa.xku vgd, 1025.56 us) | -0.051 (xp.xa.xku vbs, 685.56 us) | 1.822 (xn.xa.xl.xrg vgs, 21.30 us) | -3.577 (xh.xlp1a vds, 20.02 us) |
+| ff_-20_0.8 | step | 70114 | 0.637 (xn.xa.xku vgd, 1129.30 us) | -0.290 (xi.x143 vbs, 347.30 us) | 2.200 (xp.xa.xl.xfdp vgs, 2.56 us) | 5.179 (xn.xa.xke3 vds, 89.30 us) |
+| ff_-20_0.88 | release | 134 | 0.551 (xn.xa.xku vgd, 1213.30 us) | -0.049 (xp.xa.xku vbs, 1323.30 us) | 1.822 (xn.xa.xl.xrg vgs, 21.38 us) | -9.930 (xh.xlp1a vds, 20.02 us) |
+| ff_-20_0.88 | step | 0 | 0.588 (xn.xa.xks vds, 47.30 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.120 (xn.xa.xl.xrc vgs, 1995.30 us) | 5.200 (xn.xa.xl.xrs vds, 1995.30 us) |
+| ff_27_0.72 | release | 67 | 0.552 (xn.xa.xku vgd, 26.44 us) | -0.201 (xn.xa.xku vbs, 10.77 us) | 1.831 (xn.xa.xl.xrg vgs, 11.41 us) | -2.628 (xh.xlp1a vds, 10.01 us) |
+| ff_27_0.72 | step | 0 | 0.716 (xn.xa.xks vds, 10.42 us) | 0.045 (xi.x2 vbs, 48.65 us) | 1.917 (xn.xa.xl.xrg vgs, 14.65 us) | 5.200 (xn.xa.xl.xrs vds, 15.65 us) |
+| ff_27_0.8 | release | 16 | 0.470 (xn.xa.xku vgd, 28.97 us) | -0.088 (xp.xa.xku vbs, 18.97 us) | 1.832 (xn.xa.xl.xrg vgs, 11.18 us) | -9.165 (xh.xlp1a vds, 10.01 us) |
+| ff_27_0.8 | step | 0 | 0.623 (xn.xa.xks vds, 10.42 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.116 (xn.xa.xl.xrg vgs, 14.65 us) | 5.200 (xn.xa.xl.xrs vds, 15.65 us) |
+| ff_27_0.88 | release | 16 | 0.380 (xn.xa.xku vgd, 30.69 us) | -0.029 (xn.xa.xku vbs, 19.29 us) | 1.832 (xn.xa.xl.xrg vgs, 11.31 us) | -14.318 (xh.xlp1a vds, 10.01 us) |
+| ff_27_0.88 | step | 0 | 0.530 (xn.xa.xks vds, 10.42 us) | 0.100 (xi.x63 vbs, 0.00 us) | 2.120 (xn.xa.xl.xrc vgs, 15.65 us) | 5.200 (xn.xa.xl.xrs vds, 15.65 us) |
+| ff_110_0.72 | release | 106 | 0.734 (xn.xa.xku vgd, 24.99 us) | -0.007 (xp.xa.xku vbs, 21.13 us) | 1.976 (xn.xa.xl.xrg vgs, 10.80 us) | -10.837 (xh.xlp1a vds, 10.01 us) |
+| ff_110_0.72 | step | 0 | 0.757 (xn.xa.xks vds, 10.21 us) | 0.022 (xp.xa.xku vbs, 10.75 us) | 2.200 (xh.xlp1a vgs, 10.21 us) | 5.200 (xn.xa.xl.xrs vds, 12.82 us) |
+| ff_110_0.8 | release | 16 | 0.662 (xp.xa.xks vds, 22.26 us) | 0.005 (xp.xa.xku vbs, 17.58 us) | 1.977 (xn.xa.xl.xrg vgs, 11.30 us) | -13.497 (xh.xlp1a vds, 10.01 us) |
+| ff_110_0.8 | step | 0 | 0.662 (xn.xa.xks vds, 10.21 us) | 0.037 (xp.xa.xku vbs, 10.83 us) | 2.200 (xh.xlp1a vgs, 10.21 us) | 5.200 (xn.xa.xl.xrs vds, 12.97 us) |
+| ff_110_0.88 | release | 13 | 0.567 (xp.xa.xks vds, 25.28 us) | 0.041 (xp.xa.xku vbs, 18.34 us) | 1.977 (xn.xa.xl.xrg vgs, 11.08 us) | -12.465 (xh.xlp1a vds, 10.01 us) |
+| ff_110_0.88 | step | 0 | 0.539 (xn.xa.xku vgd, 10.21 us) | 0.005 (xp.xa.xku vbs, 3.53 us) | 2.120 (xn.xa.xl.xrc vgs, 0.00 us) | 5.200 (xn.xa.xl.xrs vds, 0.46 us) |
+
+Against L3, the output error at 110 °C falls (tt 110 °C 0.72 V from 5.23 to 1.45 mV) and stays within 0.4 mV at 27 °C, the inv_1 current error at tt 110 °C 0.72 V moves from +0.44 to -0.46%, and 26 of 27 points meet every limit (25 in L3). The miss is ss -20 °C 0.88 V at -10.17 mV, where L3 gave -11.48 mV. Both loops keep 60 degrees at all 27 points: the least is 64.3 degrees (N, ss 110 °C 0.72 V) and the P loop at ss -20 °C 0.72 V keeps 66.7 degrees (59.3 in L3). The VDDBB current of the loops alone is at most 2.07 uA (ff 110 °C 0.72 V, L3 2.12 uA at 0.88 V). At tt 27 °C it doubles to 0.059 uA, because AP runs four tail units there and the zero resistor's bias follows the tail.
+
+The slowest supply of each warm row is compared below with L3.
+
+| Row (process, °C) | Step P / N, L3 (us) | Step P / N, L4 (us) | Release P / N, L3 (us) | Release P / N, L4 (us) |
+|---|---|---|---|---|
+| tt 27 | 136 / 89 | 55.5 / 54.6 | 370 / 112 | 144.4 / 55.0 |
+| tt 110 | 23 / 25 | 12.1 / 15.2 | 73 / 22 | 48.9 / 29.3 |
+| ss 110 | 27 / 12 | 23.0 / 5.4 | 78 / 55 | 59.6 / 47.9 |
+| ff 27 | 21 / 9.7 | 14.5 / 6.7 | 54 / 9.1 | 26.4 / 12.8 |
+| ff 110 | 6.9 / 5.8 | 6.3 / 4.5 | 17 / 6.3 | 14.6 / 10.1 |
+
+At tt 27 °C the 10% step settles in 48.5 to 55.5 us (P) and 29.0 to 54.6 us (N) at the three supplies, with 64.6 to 68.5 degrees (P) and 66.1 to 78.7 degrees (N), which meets the 60 us and 60 degrees asked. The N release takes 28.1 to 55.0 us. The P release takes 53.3 us at 0.72 V but 85.1 us at 0.8 V and 144.4 us at 0.88 V, against 80 us, so the P release of the typical row stays open. Its travel grows from 51 mV at 0.72 V to 140 and 363 mV, the slew current of 512 x IREF moves the bulk at about 5 mV/us, and the tail that follows is the reference drain's return: DPREF lies up to 6.8 mV off VREF after the bulk settles and comes within 1 mV of its end value only 187 us (0.8 V) and 257 us (0.88 V) after the release, because KL still decays through its diode (section 11). The four other warm rows release within 60 us and step within 23 us at every supply.
+
+The drain window passes at most 0.12% of 64 x IREF at the operating point of any point (N, ss -20 °C 0.88 V) and at most 0.0066% at the warm rows, against the 0.3% of DR43.
+
+Every release keeps both bulks inside the body range: VBULKP stays between VDD - 0.052 V (tt 27 °C 0.72 V) and 2.535 V, VBULKN between -1.393 V and +0.006 V. The passes are not met everywhere. At ss 110 °C VBULKP passes its final value 4 to 6 times by up to 82, 159 and 169 mV (L3: 146 to 199 mV), and VBULKN 1 to 5 times by 58 to 82 mV, and at tt 27 °C 0.8 V VBULKP passes twice by 10.9 mV and at 0.88 V VBULKN twice by 14.4 mV. At tt 110 °C 0.72 V, ff 27 °C 0.72 and 0.8 V and ff 110 °C 0.72 V VBULKN passes two or three times by 6 to 61 mV. The steps pass at most once by more than 1% of their travel at every warm point but ss 110 °C 0.72 V and ff 27 °C 0.72 V (N, twice, by 0.7 and 0.2 mV).
+
+Two steps are not valid: at tt -20 °C 0.8 V and ss -20 °C 0.8 V the transient's operating point fell back to a pseudo-transient and started the step from a false state with VBULKP at 0.43 and 0.47 V, as five steps did in L3. ff -20 °C 0.8 V also starts from VBULKP 0.41 V. Their voltage checks (136498, 136839 and 70114 pairs over) come from those false states.
+
+The device-voltage check finds devices over their limits in every release but ss -20 °C 0.72 V, and in no valid step. The last table gives only the worst of each kind, and among those two devices stand over their limits. The hold's level-shifter stack (`portil_hold`, XLP1A to XLP1D) takes its inner nodes to about -17 V within 5 ns of the bench's EN edge, which rises in 10 or 20 ns (LB1 at tt 27 °C 0.8 V falls from 1.1 V to -17.3 V between 20.018 and 20.024 us), so that XLP1A is past its 11 V drain rating by up to 22.0 V at the edge (tt 110 °C 0.88 V). That swing is larger than the stack's gate coupling can give, and it was not seen in the startup bench, whose EN rises over microseconds, but it was not traced further and stands as found. The window's low-threshold pfet XKU in AP has its body 0.56 V past its limit, forward by 0.66 V (ss 110 °C 0.88 V at 33.9 us after the start), while the window is on, and 0.18 V past it at tt 27 °C 0.72 V just after the edge, as the startup bench found it (`signoff/pending`, `portil:check:device_voltage`). The worst thin terminal margin is 0.38 V (AN's XKU, gate to drain, ff 27 °C 0.88 V), and the worst thick gate margin 1.82 V, both inside their limits. The check holds no body range for thick devices, so it does not answer AN's XUAD, whose body is at VSS while its source UM sits in the pull-up path. Read from the same waveforms, UM stays at 0.072 V or more above VSS in every release and step of L4 (least at ff 27 °C 0.72 V, 13.2 us after the start of the release), so XUAD's source-body junction is reverse biased throughout.
+
+## 13 The Cold Rows in Run L4
+
+The four cold rows were run in L4 with the present amplifiers, whose zero moves with gm and whose reference drains recover with about the replica drain's time constant. This is recorded in `signoff/pending` as a further attempt at each row. tt and ss -20 °C had not settled at the end of 2 ms at any supply, from release or step. ff -20 °C released in 237 us (P) and 231 us (N) at 0.72 V and in 1645 and 491 us at 0.88 V, and not within 2 ms at 0.8 V. ss 27 °C released in 786 and 1602 us (P) at 0.72 and 0.8 V and not within 2 ms at 0.88 V, and in 252 to 354 us (N).
+
+## 14 Not Covered
 
 The following were not run or not built:
-- No layout of the loops exists. L3 closes the loops on the extracted island with schematic amplifiers, limits, capacitors and hold.
+- No layout of the loops exists. L3 and L4 close the loops on the extracted island with schematic amplifiers, limits, capacitors and hold.
+- L4 was run with the limit cells of run B2, and was not repeated with a later revision of them.
+- The decks of runs A1 to A4 and the variants were made by scratch scripts that are not kept, and no fresh review was given the revision of section 11.
 - Mismatch, the IREF chain and the start-up circuit, and the specification's op and startup benches, which come with the IREF chain and the start-up issues. The feeds and the bias are ideal sources that stop at the rails.
 - The bias selection's level shifters were run only at their programmed states, not switched during a run.
 - Runs L1 and L2 were not repeated on this revision, and the window and settle studies were not run again on the new island (their decks tie the reference drains to VREF).
