@@ -384,7 +384,7 @@ The loops of run L3 settled within 100 us at four warm rows but not at tt 27 °C
    * - DR41
      - A crossover near 13 kHz with both further poles above 23 kHz still leaves 31 degrees, and a clean 60-degree loop at 11 kHz takes 64.5 us, so something beyond two poles sets L3's 117 to 136 us step at tt 27 °C.
      - critical
-     - The target is the measured 1% time of a 10% step. The slow part was the compensation zero at 6.0 kHz, half the crossover, and the amplifiers' own pole at D1 (22 kHz in AP), which cost 20 to 23 degrees against an ideal transconductor; the window takes no part in the step. D1 now carries half the gates, the zero resistor's bias follows the tail, and AP runs four tail units at tt 27 °C. Holds for the step and the margin: 48.5 to 55.5 us (P) and 29.0 to 54.6 us (N) with 64.6 degrees or more. The P release does not: 85.1 us at 0.8 V and 144.4 us at 0.88 V against 80 us.
+     - The target is the measured 1% time of a 10% step. The slow part was the compensation zero at 6.0 kHz, half the crossover, and the amplifiers' own pole at D1 (22 kHz in AP), which cost 20 to 23 degrees against an ideal transconductor; the window takes no part in the step. D1 now carries half the gates, the zero resistor's bias follows the tail, and AP runs four tail units at tt 27 °C. Holds for the step and the margin: 44.5 to 48.4 us (P) and 29.1 to 54.9 us (N) with 65.0 degrees or more. The P release does not: 78.5 us at 0.72 V, but 91.6 us at 0.8 V and 144.6 us at 0.88 V against 80 us.
      - loops study, runs A2 to A4 (section 11) and L4 (section 12); pending rows ``portil:review:p_loop_speed`` and ``abbg:spec:settle_tt_room/schematic``.
    * - DR42
      - The drain pole counted only the 27.2 fF of wiring; the units add 36.9 fF, so the pole sits near 15 kHz.
@@ -404,5 +404,5 @@ The loops of run L3 settled within 100 us at four warm rows but not at tt 27 °C
    * - DR45
      - DPREF sits 13 mV below VREF during the hold, is left 10 to 11 mV above it from 80 to 150 us after the release and returns within 1 mV only near 250 us, and DP follows it.
      - major
-     - Holds in part. The reference drains' conductance was raised toward the replica drains' (DPREF 4.13 against DP 6.16 nS at tt 27 °C 0.8 V, from 3.34), so the followers' remaining current lifts both more alike. It was not raised further, because at 2.7 x IREF / UT the schematic's inv_1 output at tt -20 °C 0.72 V left its 10 mV. The followers' gate KL still decays through its diode once the window is off, and at tt 27 °C DPREF lies up to 6.8 mV off VREF after the bulk settles and within 1 mV of its end value only 90 to 257 us after the release. A discharge of KL and KN through switches from an inverted enable was tried and made the loops' operating point fall to a false state.
+     - Holds in part. The reference drains' conductance was raised toward the replica drains' (DPREF 4.13 against DP 6.16 nS at tt 27 °C 0.8 V, from 3.34), so the followers' remaining current lifts both more alike. It was not raised further, because at 2.7 x IREF / UT the schematic's inv_1 output at tt -20 °C 0.72 V left its 10 mV. The followers' gate KL still decays through its diode once the window is off, and at tt 27 °C DPREF lies up to 9.2 mV off VREF after the bulk settles and within 1 mV of its end value only 104 to 274 us after the release. A discharge of KL and KN through switches from an inverted enable was tried and made the loops' operating point fall to a false state.
      - loops study, runs A4 and L4, reference drain columns (sections 11 and 12); pending row ``portil:review:p_loop_speed``.
