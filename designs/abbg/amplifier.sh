@@ -6,6 +6,16 @@
 
 # one instance line for each unit, since ngspice can drop m= on a subcircuit
 rep() { local name=$1 count=$2 rest=$3 i; for ((i=1;i<=count;i++)); do printf "X%-6s %s\n" "${name}${i}" "$rest"; done; }
+
+# 1 + S0 + 2 S1 units of 16 IREF into OUT, named from PREFIX
+selected() {
+  local out=$1 prefix=$2 node=$3 unit
+  printf "X%-6s %s\n" "${prefix}1" "$out IB VDDBB VDDBB $PU"
+  for unit in 2:SB0 3:SB1 4:SB1; do
+    printf "X%-6s %s\n" "${prefix}${unit%%:*}" "${node}${unit%%:*} IB VDDBB VDDBB $PU"
+    printf "X%-6s %s\n" "${prefix}S${unit%%:*}" "$out ${unit#*:} ${node}${unit%%:*} VDDBB $PL w=1 l=0.5"
+  done
+}
 PU="sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2"
 NU="sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2"
 NL="sky130_fd_pr__nfet_g5v0d10v5"
@@ -65,13 +75,9 @@ cat <<X
 XBD1    IB IB VDDBB VDDBB $PU
 
 * tail, 1 + S0 + 2 S1 units of 16 IREF
-XT1     TAIL IB VDDBB VDDBB $PU
-XT2     T2 IB VDDBB VDDBB $PU
-XTS2    TAIL SB0 T2 VDDBB $PL w=1 l=0.5
-XT3     T3 IB VDDBB VDDBB $PU
-XTS3    TAIL SB1 T3 VDDBB $PL w=1 l=0.5
-XT4     T4 IB VDDBB VDDBB $PU
-XTS4    TAIL SB1 T4 VDDBB $PL w=1 l=0.5
+X
+selected TAIL T T
+cat <<X
 
 * selection to VDDBB, SBn low while Sn is high
 XSU0    SB0 IB VDDBB VDDBB $PL w=0.42 l=4
@@ -218,14 +224,8 @@ XKUD    KU KU VDD VSS $NT w=1 l=1
 * zero resistor from ZERO to VSS. Its bias copies the tail's selection, so
 * the linear conductance is $zero/$diodes x (1 + S0 + 2 S1) x 16 IREF / UT and
 * the zero moves with gm.
-XRB1    RG IB VDDBB VDDBB $PU
-XRB2    R2 IB VDDBB VDDBB $PU
-XRBS2   RG SB0 R2 VDDBB $PL w=1 l=0.5
-XRB3    R3 IB VDDBB VDDBB $PU
-XRBS3   RG SB1 R3 VDDBB $PL w=1 l=0.5
-XRB4    R4 IB VDDBB VDDBB $PU
-XRBS4   RG SB1 R4 VDDBB $PL w=1 l=0.5
 X
+selected RG RB R
 rep RD $diodes "RG RG VSS VSS $NT w=1 l=1"
 rep R $zero "ZERO RG VSS VSS $NT w=1 l=1"
 cat <<X
