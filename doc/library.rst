@@ -231,7 +231,7 @@ The schematic ``designs/abbg/portil_island.spice`` instantiates the four arrays 
      - 2944.64
      - 687.66
 
-The extracted netlist holds the well capacitances (289 fF from VBULKP to VSS and 182 fF from VBULKN to VBULKP) but no well diodes, because Magic does not extract the junctions of the deep n-well and the isolated p-well. Their leakage loads the bulk drivers and does not reach the replica drains.
+The extracted netlist holds the well capacitances (289 fF from VBULKP to VSS and 182 fF from VBULKN to VBULKP) but no well diodes, because Magic does not extract the junctions of the deep n-well and the isolated p-well. Their leakage loads the bulk drivers, and the figures of this project, made on the extracted netlist, leave it out.
 
 The wiring capacitance of each drain and its reference is listed below, summed from the netlist that ``signoff extract signoff/abbg.toml`` wrote from the layout built by ``make all`` on 2026-12-22. The junctions of the 64 drain devices are equal between each replica and its reference and are not included.
 

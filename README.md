@@ -103,10 +103,10 @@ The pins of `portil_abbg` are listed below.
 
 | Pin    | Direction | Use |
 |--------|-----------|-----|
-| VBULKP, VBULKN | output | island n-well and isolated p-well |
+| VBULKP, VBULKN | output | island n-well and isolated p-well; the figures hold with nothing on these pins beyond the island |
 | VDD, VSS, VDDBB, VSSBB | supply | 0.8 V, 0 V, 3.3 V, -2.5 V |
-| VREF   | input  | VDD/2 |
-| IIN    | input  | DAC reference current, into the pin, which sits at VREF |
+| VREF   | input  | VDD/2 from a buffer, which sinks the current that the generator returns into the pin |
+| IIN    | input  | DAC reference current, into the pin, which sits at VREF, from a current source with no capacitance on the pin beyond the DAC's own, as in every figure of this project; capacitance on the pin lowers the DAC servo's phase margin (ABBG Design Review, DR36) and delays the start-up |
 | D0 to D4 | input | VDD logic; DAC code |
 | SP0, SP1, SN0, SN1 | input | VDD logic; bias ratio of AP and AN, 1 + S0 + 2 x S1 tail units |
 | A1, Y1, VPWR1, A4, Y4, VPWR4 | load cells | inv_1 and inv_4 inputs, outputs and supplies |
@@ -115,6 +115,6 @@ The op bench (`benches/op.tcl`) runs `portil_abbg` in `signoff run` with IIN, th
 
 ## 8 Start-Up
 
-`portil_startup` starts the IREF chain at power-up, precharges the amplifiers' bias and releases the loops' hold once IREF flows. Followers from VDD charge the DAC reference gate and the N reference gate while each reference's drain stands a threshold above its gate, and the P reference is held off until the DAC reference gate rises. While the hold is on, sixteen DAC units sink IIN from each amplifier's bias diode, so that every bias node charges at several times its final current. The enable rises once the P reference carries more than 12 / code of its programmed current, both bias diodes carry more than twice theirs, and a timer of 0.2 pF charged by one P reference unit has run (about 10 us at 16 x IREF of 8 nA). It is latched, so the end of the precharge does not drop it, and it falls whenever IREF is absent, at code 0 or with IIN missing. While it is low, `portil_hold` ties VBULKP to VDD, VBULKN to VSS and the reference arrays' drains DPREF and DNREF to VREF.
+`portil_startup` starts the IREF chain at power-up, precharges the amplifiers' bias and releases the loops' hold once IREF flows. Followers from VDD charge the DAC reference gate and the N reference gate while each reference's drain stands a threshold above its gate, and the P reference is held off until the DAC reference gate rises. While the hold is on, sixteen DAC units sink IIN from each amplifier's bias diode, so that every bias node charges at several times its final current. The enable rises once the P reference carries more than 12 / code of its programmed current, both bias diodes carry more than twice theirs, and a timer of 0.2 pF charged by one P reference unit has run (about 10 us at 16 x IREF of 8 nA). It is latched, so the end of the precharge does not drop it, and it falls whenever IREF is absent, at code 0 or with IIN missing. While it is low, `portil_hold` ties VBULKP to VDD, VBULKN to VSS and the reference arrays' drains DPREF and DNREF to VREF. While the enable is low the generator draws more than the 4 uA of the supply row.
 
 The startup bench (`benches/startup.tcl`) runs `portil_abbg` in `signoff run` from every node at 0 V, with the supplies, VREF, the code and IIN ramped together over 1 us, for 200 us at every row. Each bulk's final value comes from the closed-loop operating point of the op bench at the same corner and supply. It prints `bulk_settle_us`, the later of the two bulks' times after which each stays within 1% of its largest distance from its final value, and a bulk that ends the run outside that band is reported as not settled, with the run's length as its figure. It also prints the time at which IREF reaches 99% of its final value, the enable time, each amplifier bias node's settle time, the bulks' extremes, their least difference and their margins to the body range, and the device-voltage check of every point of the transient (`device_voltage_violations`, held to 0 by the project's rows `startup_voltage_*`). The figures at the 27 points are in "Generator Operating Point", section 6.
